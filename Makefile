@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# Makefile  netlists, tests and benches of the Dolstep modulator
+# ---------------------------------------------------------------------------
+SHELL        := /bin/bash
+PYTHON       ?= python3
+CONFIG       ?= signoff/dolstep.toml
+BENCH        ?= modulator_sine
+CORNER       ?= tt
+XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+LEAVES       := $(basename $(notdir $(wildcard xschem/*.sch)))
+CONTROLS     := ota_control4 ota_control2
+XSCHEM_NETS  := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+LOGIC_NETS   := $(addprefix build/logic/,$(addsuffix .spice,$(CONTROLS)))
+
+.PHONY: all deps netlists test sim sine signoff clean
+
+all: netlists
+
+# ---------------------------------------------------------------- set-up
+deps:
+	@for tool in ngspice xschem iverilog signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ---------------------------------------------------------------- netlists
+netlists: $(XSCHEM_NETS) $(LOGIC_NETS)
+
+# xschem needs its own folder in HOME, and memory undo when runs overlap
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*" >&2; rm -f $@; exit 1; }
+
+build/logic/%.spice: logic/%.v tools/v2spice.py
+	@mkdir -p build/logic
+	$(PYTHON) tools/v2spice.py $< -o $@
+
+# ---------------------------------------------------------------- checks
+test: deps netlists
+	$(PYTHON) -m pytest -q tests
+
+sim: deps netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+sine: deps netlists
+	signoff sim $(CONFIG) modulator_sine --corner tt
+
+signoff: deps netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,32 @@
+* cm_step: first integrator, 12 integrations, 200 mV common-mode kick on Vo1
+.param en_time = 10n
+.param reset_cycles = 2
+.param kick_time = {(reset_cycles+3)*period + 20n}
+.include $ROOT/benches/slice_fixture.sp
+
+* ------------------------------------------------------------------ input and bits
+vin_p     vin_p 0 {vcm}
+vin_n     vin_n 0 {vcm}
+vy        y_source 0 pulse(0 {vdd} {(reset_cycles+1)*period+60n} 0.2n 0.2n {period-0.2n} {2*period})
+vyb       yb_source 0 pulse({vdd} 0 {(reset_cycles+1)*period+60n} 0.2n 0.2n {period-0.2n} {2*period})
+
+* ------------------------------------------------------------------ disturbance
+* equal charge into both outputs while the first OTA is idle
+ikick_p   0 vo1p pulse(0 30u {kick_time} 0.2n 0.2n 5n 1)
+ikick_n   0 vo1n pulse(0 30u {kick_time} 0.2n 0.2n 5n 1)
+
+.tran 0.1n {(reset_cycles+12)*period}
+.control
+set num_threads=1
+run
+let vocm = (v(vo1p)+v(vo1n))/2
+meas tran cm_before find vocm at=kick_time
+meas tran cm_kicked find vocm at=kick_time+10n
+meas tran cm_after  find vocm at=kick_time+8*period
+let cm_kick_mv  = (cm_kicked-cm_before)*1e3
+let cm_error_mv = abs(cm_after-vcm)*1e3
+echo "cm_kick_mv = $&cm_kick_mv"
+echo "cm_error_mv = $&cm_error_mv"
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,20 @@
+* modulator_neg: whole core, 16 integrations from reset at -300 mV
+.param en_time = 10n
+.param reset_cycles = 2
+.param vin_diff = -0.3
+.include $ROOT/benches/core_fixture.sp
+vin_p     vin_p 0 {vcm + vin_diff/2}
+vin_n     vin_n 0 {vcm - vin_diff/2}
+
+.tran 0.1n 4.75u
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+linearize v(clk) v(vinp) v(vinn) v(xdut.y) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.done1) v(xdut.done2) v(xdut.ph2)
+wrdata record.txt v(clk) v(vinp) v(vinn) v(xdut.y) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.done1) v(xdut.done2) v(xdut.ph2)
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,21 @@
+* modulator_sine: whole core, 32 integrations of a 15.6 kHz sine at -3 dBFS
+.param en_time = 10n
+.param reset_cycles = 2
+.param vin_peak = 0.42
+.param fin = 15.625k
+.include $ROOT/benches/core_fixture.sp
+vin_p     vin_p 0 sin({vcm} {vin_peak/2} {fin} 0 0 0)
+vin_n     vin_n 0 sin({vcm} {-vin_peak/2} {fin} 0 0 0)
+
+.tran 0.1n 8.75u
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+linearize v(clk) v(vinp) v(vinn) v(xdut.y) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.done1) v(xdut.done2) v(xdut.ph2)
+wrdata record.txt v(clk) v(vinp) v(vinn) v(xdut.y) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.done1) v(xdut.done2) v(xdut.ph2)
+rusage totcputime
+.endc
+.end

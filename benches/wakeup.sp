@@ -1,0 +1,26 @@
+* wakeup: dolstep_core in power-down with the clock running, then enabled
+.param en_time = 3u
+.param reset_cycles = 14
+.include $ROOT/benches/core_fixture.sp
+vin_p     vin_p 0 {vcm}
+vin_n     vin_n 0 {vcm}
+
+.tran 0.1n {(reset_cycles+5)*period}
+.control
+set num_threads=1
+run
+meas tran pd_current avg i(vdd) from=1.75u to=3u
+let pd_current_ua = -pd_current*1e6
+echo "pd_current_ua = $&pd_current_ua"
+let vo1cm = (v(xdut.vo1p)+v(xdut.vo1n))/2
+let vo2cm = (v(xdut.vo2p)+v(xdut.vo2n))/2
+let vg1cm = (v(xdut.xint1.vgp)+v(xdut.xint1.vgn))/2
+meas tran vo1_cm find vo1cm at={(reset_cycles+4)*period+120n}
+meas tran vo2_cm find vo2cm at={(reset_cycles+4)*period+120n}
+meas tran vg1_cm find vg1cm at={(reset_cycles+4)*period+120n}
+echo "vo1_cm_v = $&vo1_cm"
+echo "vo2_cm_v = $&vo2_cm"
+echo "vg1_cm_v = $&vg1_cm"
+rusage totcputime
+.endc
+.end

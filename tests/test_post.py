@@ -1,0 +1,185 @@
+# ---------------------------------------------------------------------------
+# test_post.py  whole-core record figures on synthetic records
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from dolstep import measure, post
+from dolstep.records import RecordError, read_wrdata
+
+from test_measure import ideal_first_integrator
+
+PERIOD = post.PERIOD
+RESET = 2
+CYCLES = 16
+VDD = 1.8
+NAMES = ["v(clk)", "v(vinp)", "v(vinn)", "v(xdut.y)", "v(xdut.vo1p)", "v(xdut.vo1n)",
+         "v(xdut.vo2p)", "v(xdut.vo2n)", "v(xdut.xint1.vgp)", "v(xdut.xint1.vgn)",
+         "v(xdut.done1)", "v(xdut.done2)", "v(xdut.ph2)"]
+
+
+def write_record(path, vin, done_ns=50.0, skip_done=None, v2_feedback=True):
+    bits, v1, v2 = ideal_first_integrator(vin, CYCLES, v2_feedback=v2_feedback)
+    time = np.arange(0.0, (RESET + CYCLES + 1) * PERIOD, 0.1e-9)
+    columns = {name: np.zeros_like(time) for name in NAMES}
+    columns["v(vinp)"][:] = 0.9 + vin / 2
+    columns["v(vinn)"][:] = 0.9 - vin / 2
+    columns["v(xdut.xint1.vgp)"][:] = 0.6
+    columns["v(xdut.xint1.vgn)"][:] = 0.6
+    y = np.full_like(time, VDD)
+    vo1 = np.zeros_like(time)
+    vo2 = np.zeros_like(time)
+    done = np.zeros_like(time)
+    for n in range(1, CYCLES + 1):
+        start = (RESET + n - 1) * PERIOD
+        y[time >= start + 60e-9] = VDD if bits[n - 1] > 0 else 0.0
+        phase = start + PERIOD / 2
+        if n != skip_done:
+            done[(time >= phase + done_ns * 1e-9) & (time < start + PERIOD)] = VDD
+        vo1[time >= phase + done_ns * 1e-9] = v1[n]
+        vo2[time >= start + PERIOD + 60e-9] = v2[n - 1]
+    columns["v(xdut.y)"] = y
+    columns["v(xdut.vo1p)"] = 0.9 + vo1 / 2
+    columns["v(xdut.vo1n)"] = 0.9 - vo1 / 2
+    columns["v(xdut.vo2p)"] = 0.9 + vo2 / 2
+    columns["v(xdut.vo2n)"] = 0.9 - vo2 / 2
+    columns["v(xdut.done1)"] = done
+    table = np.column_stack([time] + [columns[name] for name in NAMES])
+    header = " ".join(["time"] + NAMES)
+    np.savetxt(path, table, header=header, comments="", fmt="%.9e")
+    return bits
+
+
+@pytest.mark.parametrize("vin", [0.15, -0.3])
+def test_ideal_record_gives_zero_error(tmp_path, vin):
+    path = tmp_path / "record.txt"
+    bits = write_record(path, vin)
+    figures = post.modulator_figures(read_wrdata(path), RESET, CYCLES, VDD)
+    assert figures["recon_error_mv"] < 1e-3
+    assert figures["recon_mv"] == pytest.approx(vin * 1e3, abs=1e-3)
+    assert figures["latest_done1_ns"] == pytest.approx(50.0, abs=0.2)
+    assert figures["missed_done1"] == 0
+    assert figures["v2_track_mv"] < 1e-3
+    assert figures["loop_errors"] == 0
+    assert figures["bits_plus"] == int(np.count_nonzero(bits > 0))
+
+
+def test_late_and_missing_done(tmp_path):
+    path = tmp_path / "record.txt"
+    write_record(path, 0.15, done_ns=90.0, skip_done=7)
+    figures = post.modulator_figures(read_wrdata(path), RESET, CYCLES, VDD)
+    assert figures["latest_done1_ns"] == pytest.approx(90.0, abs=0.2)
+    assert figures["missed_done1"] == 1
+
+
+def test_missing_second_feedback_fails_tracking(tmp_path):
+    path = tmp_path / "record.txt"
+    write_record(path, -0.3, v2_feedback=False)
+    figures = post.modulator_figures(read_wrdata(path), RESET, CYCLES, VDD)
+    assert figures["v2_track_mv"] > 20
+
+
+def test_window_figure(tmp_path):
+    path = tmp_path / "record.txt"
+    write_record(path, 0.15)
+    figures = post.modulator_figures(read_wrdata(path), RESET, CYCLES, VDD, window=8)
+    assert figures["window_error_mv"] < 1e-3
+
+
+def test_garbled_and_missing_records(tmp_path):
+    with pytest.raises(RecordError):
+        read_wrdata(tmp_path / "absent.txt")
+    path = tmp_path / "record.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 oops\n")
+    with pytest.raises(RecordError):
+        read_wrdata(path)
+    path.write_text("time v(a)\n0 1\n")
+    with pytest.raises(RecordError):
+        read_wrdata(path)
+    path.write_text("time v(a)\n0 1\n1e-9 2\n")
+    with pytest.raises(RecordError):
+        post.modulator_figures(read_wrdata(path), RESET, CYCLES, VDD)
+
+
+def test_cpu_time_must_be_in_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total CPU time (seconds) = 12.5\n")
+    assert post.cpu_seconds(log) == pytest.approx(12.5)
+    log.write_text("nothing here\n")
+    with pytest.raises(RecordError):
+        post.cpu_seconds(log)
+
+
+def test_main_fails_without_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["modulator", "--reset-cycles", "2", "--cycles", "16"]) == 1
+
+
+# ---------------------------------------------------------------- first-integrator slice
+
+SLICE_NAMES = ["v(ph2)", "v(done1)", "v(xint1.vgp)", "v(xint1.vgn)", "v(vo1p)", "v(vo1n)"]
+
+
+def write_slice(path, done_ns, residuals, trip_point=0.0, bits=None, skip=None):
+    """Slice record: Vg steps to its residual at DONE, Vo moves by the integrated charge."""
+    cycles = len(done_ns)
+    time = np.arange(0.0, (RESET + cycles + 1) * PERIOD, 0.1e-9)
+    ph2 = np.zeros_like(time)
+    done = np.zeros_like(time)
+    vg = np.zeros_like(time)
+    vci = np.zeros_like(time)
+    charge = 0.0
+    for n in range(1, cycles + 1):
+        start = (RESET + n - 1) * PERIOD
+        phase = start + PERIOD / 2 + 1e-9
+        ph2[(time >= phase) & (time < start + PERIOD - 1e-9)] = VDD
+        edge = phase + done_ns[n - 1] * 1e-9
+        if n != skip:
+            done[(time >= edge) & (time < start + PERIOD)] = VDD
+        vg[time >= edge - 5e-9] = residuals[n - 1] + trip_point
+        if bits is not None:
+            charge += measure.CS1 / measure.CI1 * (trip_point - 0.6 * bits[n - 1]) if n > 1 else 0.0
+            vci[time >= edge - 5e-9] = charge
+    columns = {
+        "v(ph2)": ph2, "v(done1)": done,
+        "v(xint1.vgp)": 0.6 + vg / 2, "v(xint1.vgn)": 0.6 - vg / 2,
+        "v(vo1p)": 0.6 + vg / 2 + 0.3 + vci / 2, "v(vo1n)": 0.6 - vg / 2 + 0.3 - vci / 2,
+    }
+    table = np.column_stack([time] + [columns[name] for name in SLICE_NAMES])
+    np.savetxt(path, table, header=" ".join(["time"] + SLICE_NAMES), comments="", fmt="%.9e")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_figures_pick_the_worst(tmp_path, order):
+    path = tmp_path / "record.txt"
+    done_ns = [95.0, 40.0, 30.0, 20.0, 10.0][::order]
+    residuals = [0.2e-3, -0.5e-3, 0.1e-3, 0.0, 0.3e-3][::order]
+    write_slice(path, done_ns, residuals)
+    figures = post.step_figures(read_wrdata(path), RESET, 5, VDD)
+    assert figures["done_ns"] == pytest.approx(95.0, abs=0.3)
+    assert figures["residual_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["missed_done"] == 0
+    assert figures["vg_cm_first_done_v"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_step_figures_missing_done_reads_as_whole_phase(tmp_path):
+    path = tmp_path / "record.txt"
+    write_slice(path, [50.0] * 5, [0.0] * 5, skip=3)
+    figures = post.step_figures(read_wrdata(path), RESET, 5, VDD)
+    assert figures["missed_done"] == 1
+    assert figures["done_ns"] >= 110
+
+
+@pytest.mark.parametrize("trip_point", [4e-3, -6e-3])
+def test_offset_figure_from_slice(tmp_path, trip_point):
+    path = tmp_path / "record.txt"
+    write_slice(path, [50.0] * 5, [0.0] * 5, trip_point=trip_point, bits=[1, -1, 1, -1, 1])
+    figures = post.offset_figures(read_wrdata(path), RESET, 5, VDD)
+    assert figures["offset_mv"] == pytest.approx(trip_point * 1e3, rel=1e-3)
+
+
+def test_offset_needs_first_and_last_done(tmp_path):
+    path = tmp_path / "record.txt"
+    write_slice(path, [50.0] * 5, [0.0] * 5, skip=5)
+    with pytest.raises(RecordError):
+        post.offset_figures(read_wrdata(path), RESET, 5, VDD)

@@ -1,0 +1,195 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {quantizer.sch: StrongARM and SR latch} -400 -320 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -400 -40 0 0 {name=p4 lab=INN}
+C {devices/ipin.sym} -400 -20 0 0 {name=p5 lab=STROBE}
+C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=RST}
+C {devices/opin.sym} -400 20 0 0 {name=p7 lab=BIT}
+C {devices/opin.sym} -400 40 0 0 {name=p8 lab=BITB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MLT W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=TAIL}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=STROBE}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
+T {tail, decision speed} 180 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MLIP W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 lab=XP}
+C {devices/lab_pin.sym} 600 0 0 0 {name=l6 lab=INP}
+C {devices/lab_pin.sym} 640 30 0 1 {name=l7 lab=TAIL}
+C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=VSS}
+T {input pair at 0.9 V} 600 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MLIN W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 lab=XN}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l10 lab=INN}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l11 lab=TAIL}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=VSS}
+T {input pair at 0.9 V} 1020 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MLCNP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 lab=LP}
+C {devices/lab_pin.sym} 1440 0 0 0 {name=l14 lab=LN}
+C {devices/lab_pin.sym} 1480 30 0 1 {name=l15 lab=XP}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=l16 lab=VSS}
+T {cross pair, regeneration} 1440 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=MLCNN W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -30 0 1 {name=l17 lab=LN}
+C {devices/lab_pin.sym} 1860 0 0 0 {name=l18 lab=LP}
+C {devices/lab_pin.sym} 1900 30 0 1 {name=l19 lab=XN}
+C {devices/lab_pin.sym} 1900 0 0 1 {name=l20 lab=VSS}
+T {cross pair, regeneration} 1860 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=MLCPP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l21 lab=LP}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l22 lab=LN}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l24 lab=VDD}
+T {cross pair, regeneration} 2280 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MLCPN W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 250 0 1 {name=l25 lab=LN}
+C {devices/lab_pin.sym} 180 220 0 0 {name=l26 lab=LP}
+C {devices/lab_pin.sym} 220 190 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 220 220 0 1 {name=l28 lab=VDD}
+T {cross pair, regeneration} 180 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 220 0 0 {name=MRLP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 250 0 1 {name=l29 lab=LP}
+C {devices/lab_pin.sym} 600 220 0 0 {name=l30 lab=STROBE}
+C {devices/lab_pin.sym} 640 190 0 1 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 640 220 0 1 {name=l32 lab=VDD}
+T {precharge high while STROBE low} 600 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MRLN W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 250 0 1 {name=l33 lab=LN}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l34 lab=STROBE}
+C {devices/lab_pin.sym} 1060 190 0 1 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 1060 220 0 1 {name=l36 lab=VDD}
+T {precharge high while STROBE low} 1020 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 220 0 0 {name=MRXP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 250 0 1 {name=l37 lab=XP}
+C {devices/lab_pin.sym} 1440 220 0 0 {name=l38 lab=STROBE}
+C {devices/lab_pin.sym} 1480 190 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1480 220 0 1 {name=l40 lab=VDD}
+T {precharge, clears the tail nodes} 1440 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 220 0 0 {name=MRXN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 250 0 1 {name=l41 lab=XN}
+C {devices/lab_pin.sym} 1860 220 0 0 {name=l42 lab=STROBE}
+C {devices/lab_pin.sym} 1900 190 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 1900 220 0 1 {name=l44 lab=VDD}
+T {precharge, clears the tail nodes} 1860 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 220 0 0 {name=MRIN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 190 0 1 {name=l45 lab=RSTB}
+C {devices/lab_pin.sym} 2280 220 0 0 {name=l46 lab=RST}
+C {devices/lab_pin.sym} 2320 250 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 2320 220 0 1 {name=l48 lab=VSS}
+T {minimum, one gate load} 2280 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 440 0 0 {name=MRIP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 470 0 1 {name=l49 lab=RSTB}
+C {devices/lab_pin.sym} 180 440 0 0 {name=l50 lab=RST}
+C {devices/lab_pin.sym} 220 410 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 220 440 0 1 {name=l52 lab=VDD}
+T {minimum, one gate load} 180 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 440 0 0 {name=MQP1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 470 0 1 {name=l53 lab=Q}
+C {devices/lab_pin.sym} 600 440 0 0 {name=l54 lab=LP}
+C {devices/lab_pin.sym} 640 410 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 640 440 0 1 {name=l56 lab=VDD}
+T {NAND3 pull-up, LP low sets Q} 600 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=MQP2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 470 0 1 {name=l57 lab=Q}
+C {devices/lab_pin.sym} 1020 440 0 0 {name=l58 lab=QB}
+C {devices/lab_pin.sym} 1060 410 0 1 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 1060 440 0 1 {name=l60 lab=VDD}
+T {NAND3 pull-up, feedback} 1020 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 440 0 0 {name=MQP3 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 470 0 1 {name=l61 lab=Q}
+C {devices/lab_pin.sym} 1440 440 0 0 {name=l62 lab=RSTB}
+C {devices/lab_pin.sym} 1480 410 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 1480 440 0 1 {name=l64 lab=VDD}
+T {NAND3 pull-up, reset forces Q} 1440 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 440 0 0 {name=MQN1 W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 410 0 1 {name=l65 lab=Q}
+C {devices/lab_pin.sym} 1860 440 0 0 {name=l66 lab=LP}
+C {devices/lab_pin.sym} 1900 470 0 1 {name=l67 lab=QS1}
+C {devices/lab_pin.sym} 1900 440 0 1 {name=l68 lab=VSS}
+T {three in series, 1.5x} 1860 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 440 0 0 {name=MQN2 W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 410 0 1 {name=l69 lab=QS1}
+C {devices/lab_pin.sym} 2280 440 0 0 {name=l70 lab=QB}
+C {devices/lab_pin.sym} 2320 470 0 1 {name=l71 lab=QS2}
+C {devices/lab_pin.sym} 2320 440 0 1 {name=l72 lab=VSS}
+T {three in series, 1.5x} 2280 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MQN3 W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l73 lab=QS2}
+C {devices/lab_pin.sym} 180 660 0 0 {name=l74 lab=RSTB}
+C {devices/lab_pin.sym} 220 690 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 220 660 0 1 {name=l76 lab=VSS}
+T {three in series, 1.5x} 180 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 660 0 0 {name=MDUM W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 690 0 1 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 600 660 0 0 {name=l78 lab=LP}
+C {devices/lab_pin.sym} 640 630 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 640 660 0 1 {name=l80 lab=VDD}
+T {dummy gate, matches the LN load} 600 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 660 0 0 {name=MBP1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 690 0 1 {name=l81 lab=QB}
+C {devices/lab_pin.sym} 1020 660 0 0 {name=l82 lab=Q}
+C {devices/lab_pin.sym} 1060 630 0 1 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 1060 660 0 1 {name=l84 lab=VDD}
+T {pull-up, feedback} 1020 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 660 0 0 {name=MBP2 W=1.68 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 690 0 1 {name=l85 lab=QBS}
+C {devices/lab_pin.sym} 1440 660 0 0 {name=l86 lab=LN}
+C {devices/lab_pin.sym} 1480 630 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 1480 660 0 1 {name=l88 lab=VDD}
+T {two in series, 2x} 1440 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 660 0 0 {name=MBP3 W=1.68 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 690 0 1 {name=l89 lab=QB}
+C {devices/lab_pin.sym} 1860 660 0 0 {name=l90 lab=RST}
+C {devices/lab_pin.sym} 1900 630 0 1 {name=l91 lab=QBS}
+C {devices/lab_pin.sym} 1900 660 0 1 {name=l92 lab=VDD}
+T {two in series, 2x} 1860 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 660 0 0 {name=MBN1 W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 630 0 1 {name=l93 lab=QB}
+C {devices/lab_pin.sym} 2280 660 0 0 {name=l94 lab=Q}
+C {devices/lab_pin.sym} 2320 690 0 1 {name=l95 lab=QBS1}
+C {devices/lab_pin.sym} 2320 660 0 1 {name=l96 lab=VSS}
+T {series with the OR pair} 2280 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=MBN2 W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 850 0 1 {name=l97 lab=QBS1}
+C {devices/lab_pin.sym} 180 880 0 0 {name=l98 lab=LN}
+C {devices/lab_pin.sym} 220 910 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 220 880 0 1 {name=l100 lab=VSS}
+T {pull-down through LN} 180 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 880 0 0 {name=MBN3 W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 850 0 1 {name=l101 lab=QBS1}
+C {devices/lab_pin.sym} 600 880 0 0 {name=l102 lab=RST}
+C {devices/lab_pin.sym} 640 910 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 640 880 0 1 {name=l104 lab=VSS}
+T {reset path} 600 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 880 0 0 {name=MON1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 850 0 1 {name=l105 lab=BIT}
+C {devices/lab_pin.sym} 1020 880 0 0 {name=l106 lab=QB}
+C {devices/lab_pin.sym} 1060 910 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1060 880 0 1 {name=l108 lab=VSS}
+T {drives 30 fF of switch drivers} 1020 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 880 0 0 {name=MOP1 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 910 0 1 {name=l109 lab=BIT}
+C {devices/lab_pin.sym} 1440 880 0 0 {name=l110 lab=QB}
+C {devices/lab_pin.sym} 1480 850 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 1480 880 0 1 {name=l112 lab=VDD}
+T {drives 30 fF of switch drivers} 1440 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 880 0 0 {name=MON2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 850 0 1 {name=l113 lab=BITB}
+C {devices/lab_pin.sym} 1860 880 0 0 {name=l114 lab=Q}
+C {devices/lab_pin.sym} 1900 910 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 1900 880 0 1 {name=l116 lab=VSS}
+T {drives 30 fF of switch drivers} 1860 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 880 0 0 {name=MOP2 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 910 0 1 {name=l117 lab=BITB}
+C {devices/lab_pin.sym} 2280 880 0 0 {name=l118 lab=Q}
+C {devices/lab_pin.sym} 2320 850 0 1 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 2320 880 0 1 {name=l120 lab=VDD}
+T {drives 30 fF of switch drivers} 2280 930 0 0 0.2 0.2 {}
