@@ -12,7 +12,8 @@
 * ------------------------------------------------------------------ clocks, bias, reset
 xclk      vdd 0 clk en_bias ph1 ph1d ph2 ph2d strobe clockgen
 xbias     vdd 0 ibias en_bias vb_pre vbp vref_cm bias
-xrsync    ph2 rst_int 0 0 vdd vdd rstq sky130_fd_sc_hd__dfxtp_1
+xrstin    rst_int 0 0 vdd vdd rst_intb sky130_fd_sc_hd__inv_1
+xrsync    ph2 rst_int rst_intb 0 0 vdd vdd rstq sky130_fd_sc_hd__dfstp_2
 xrst      rstq 0 0 vdd vdd rst  sky130_fd_sc_hd__buf_2
 xrstb     rstq 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
 

@@ -8,9 +8,11 @@ xclk      VDD VSS CLK EN_BIAS PH1 PH1D PH2 PH2D STROBE clockgen
 xbias     VDD VSS IBIAS EN_BIAS VB_PRE VBP VREF_CM bias
 
 * ------------------------------------------------------------------ reset
-* RST_INT is taken on the rise of PH2, so the first integration after release
-* is a whole Phi2 of the first integrator with y = +1
-xrsync    PH2 RST_INT VSS VSS VDD VDD RSTQ sky130_fd_sc_hd__dfxtp_1
+* RST_INT sets the reset at once and is released on the rise of PH2, so the
+* first integration after release is a whole Phi2 with y = +1. The set works
+* with the clock generator stopped.
+xrstin    RST_INT VSS VSS VDD VDD RST_INTB sky130_fd_sc_hd__inv_1
+xrsync    PH2 RST_INT RST_INTB VSS VSS VDD VDD RSTQ sky130_fd_sc_hd__dfstp_2
 xrst      RSTQ VSS VSS VDD VDD RST  sky130_fd_sc_hd__buf_2
 xrstb     RSTQ VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_2
 
