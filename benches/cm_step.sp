@@ -15,18 +15,21 @@ vyb       yb_source 0 pulse({vdd} 0 {(reset_cycles+1)*period+60n} 0.2n 0.2n {per
 ikick_p   0 vo1p pulse(0 30u {kick_time} 0.2n 0.2n 5n 1)
 ikick_n   0 vo1n pulse(0 30u {kick_time} 0.2n 0.2n 5n 1)
 
-.tran 0.1n {(reset_cycles+12)*period}
+.tran 0.1n {(reset_cycles+12)*period} 0 2n
 .control
 set num_threads=1
 run
 let vocm = (v(vo1p)+v(vo1n))/2
-meas tran cm_before find vocm at=kick_time
-meas tran cm_kicked find vocm at=kick_time+10n
-meas tran cm_after  find vocm at=kick_time+8*period
+* .control sees no .param: the kick is at 1270 ns, 20 ns into Phi1 of the
+* fourth integration, and the reading is 8 cycles later in the same phase
+meas tran cm_before find vocm at=1270n
+meas tran cm_kicked find vocm at=1280n
+meas tran cm_after  find vocm at=3270n
+meas tran vcm_after find v(vcm) at=3270n
 let cm_kick_mv  = (cm_kicked-cm_before)*1e3
-let cm_error_mv = abs(cm_after-vcm)*1e3
+let cm_error_mv = abs(cm_after-vcm_after)*1e3
 echo "cm_kick_mv = $&cm_kick_mv"
 echo "cm_error_mv = $&cm_error_mv"
-rusage totcputime
+rusage time
 .endc
 .end

@@ -6,7 +6,7 @@
 vin_p     vin_p 0 {vcm + vin_diff/2}
 vin_n     vin_n 0 {vcm - vin_diff/2}
 
-.tran 0.1n 4.75u
+.tran 0.1n 4.75u 0 2n
 .control
 set num_threads=1
 set wr_singlescale
@@ -14,10 +14,13 @@ set wr_vecnames
 option numdgt=7
 run
 meas tran supply_current avg i(vdd) from=625n to=4.625u
-let power_mw = -supply_current*vdd*1e3
+meas tran bias_current avg i(vbias) from=625n to=4.625u
+* the bench's bias current counts as drawn from the supply
+meas tran supply_voltage avg v(vdd_source) from=625n to=4.625u
+let power_mw = -(supply_current + bias_current)*supply_voltage*1e3
 echo "power_mw = $&power_mw"
 linearize v(clk) v(vinp) v(vinn) v(xdut.y) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.done1) v(xdut.done2) v(xdut.ph2)
 wrdata record.txt v(clk) v(vinp) v(vinn) v(xdut.y) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.done1) v(xdut.done2) v(xdut.ph2)
-rusage totcputime
+rusage time
 .endc
 .end

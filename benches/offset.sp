@@ -9,7 +9,7 @@ vin_n     vin_n 0 pwl(0 {vcm} 440.0n {vcm} 440.2n {vcm} 690.0n {vcm} 690.2n {vcm
 vy        y_source 0 pwl(0 {vdd} 560.0n {vdd} 560.2n {vdd} 810.0n {vdd} 810.2n {0} 1060.0n {0} 1060.2n {vdd} 1310.0n {vdd} 1310.2n {0} 1560.0n {0} 1560.2n {vdd})
 vyb       yb_source 0 pwl(0 0 560.0n {0} 560.2n {0} 810.0n {0} 810.2n {vdd} 1060.0n {vdd} 1060.2n {0} 1310.0n {0} 1310.2n {vdd} 1560.0n {vdd} 1560.2n {0})
 
-.tran 0.1n 1760n
+.tran 0.1n 1760n 0 2n
 .control
 set num_threads=1
 set wr_singlescale
@@ -18,6 +18,6 @@ option numdgt=7
 run
 linearize v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n)
 wrdata record.txt v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n)
-rusage totcputime
+rusage time
 .endc
 .end

@@ -2,6 +2,9 @@
 * sources.sp  bench supply, references, bias current, clock and controls
 * ---------------------------------------------------------------------------
 * The deck sets en_time and reset_cycles and drives the nodes vin_p and vin_n.
+* KLU runs these decks about a third faster than the default sparse solver
+.option klu
+
 .param period = 250n
 .param vcm    = 0.9
 .param vrefp  = 1.2

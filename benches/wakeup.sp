@@ -5,7 +5,7 @@
 vin_p     vin_p 0 {vcm}
 vin_n     vin_n 0 {vcm}
 
-.tran 0.1n {(reset_cycles+5)*period}
+.tran 0.1n {(reset_cycles+5)*period} 0 2n
 .control
 set num_threads=1
 run
@@ -15,12 +15,14 @@ echo "pd_current_ua = $&pd_current_ua"
 let vo1cm = (v(xdut.vo1p)+v(xdut.vo1n))/2
 let vo2cm = (v(xdut.vo2p)+v(xdut.vo2n))/2
 let vg1cm = (v(xdut.xint1.vgp)+v(xdut.xint1.vgn))/2
-meas tran vo1_cm find vo1cm at={(reset_cycles+4)*period+120n}
-meas tran vo2_cm find vo2cm at={(reset_cycles+4)*period+120n}
-meas tran vg1_cm find vg1cm at={(reset_cycles+4)*period+120n}
+* .control sees no .param: 4620 ns is 120 ns into the fourth cycle after
+* the reset release at 3560 ns
+meas tran vo1_cm find vo1cm at=4620n
+meas tran vo2_cm find vo2cm at=4620n
+meas tran vg1_cm find vg1cm at=4620n
 echo "vo1_cm_v = $&vo1_cm"
 echo "vo2_cm_v = $&vo2_cm"
 echo "vg1_cm_v = $&vg1_cm"
-rusage totcputime
+rusage time
 .endc
 .end

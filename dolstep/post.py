@@ -22,7 +22,10 @@ def integration_times(reset_cycles, cycles):
     """Sample times for integration n = 1..cycles, counted from the reset release.
 
     Integration n is the Phi2 of clock cycle reset_cycles + n - 1. Vo1 is read
-    at the end of the next Phi1, when the first OTA is idle.
+    3 ns before the end of that Phi2, where Cs2 samples it. In the next Phi1
+    the first OTA is idle with Vg1 floating, and the CMFB refresh shrinks Vo1
+    by about a tenth without touching the charge on Ci1, so a reading there
+    is wrong.
     """
     n = np.arange(1, cycles + 1)
     start = (reset_cycles + n - 1) * PERIOD
@@ -30,7 +33,7 @@ def integration_times(reset_cycles, cycles):
         "bit": start + HALF + 65e-9,
         "vin": start + HALF - 3e-9,
         "v1_before": start + HALF - 5e-9,
-        "v1_after": start + PERIOD + HALF - 5e-9,
+        "v1_after": start + PERIOD - 3e-9,
         "v2_after": start + PERIOD + HALF - 3e-9,
         "phase_start": start + HALF,
         "phase_end": start + PERIOD,
@@ -42,12 +45,14 @@ def differential(record, positive, negative, times):
 
 
 def cpu_seconds(log_path):
-    """ngspice's total CPU time from the run log."""
+    """ngspice's analysis time from the run log (`rusage time`).
+
+    The run is one thread, so the analysis time is the transient's CPU time."""
     if not log_path.is_file():
         raise RecordError(f"{log_path}: no run log")
-    found = re.findall(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)", log_path.read_text())
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_path.read_text())
     if not found:
-        raise RecordError(f"{log_path}: ngspice printed no CPU time")
+        raise RecordError(f"{log_path}: ngspice printed no analysis time")
     return float(found[-1])
 
 

@@ -50,12 +50,15 @@ module ota_control4 (
     sky130_fd_sc_hd__and3_1 u_ready3 (.A(dec_b), .B(ready2), .C(ready_delay3), .X(ready3),
         .VPWR(VDD), .VGND(VSS), .VPB(VDD), .VNB(VSS));
 
-    sky130_fd_sc_hd__and4b_2 u_en_pra (.A_N(DONE), .B(PHI), .C(dec_b), .D(ready3), .X(EN_PRA),
+    // The preamp is released as soon as a decision clears, so it tracks Vg
+    // through the whole ready wait. Equalizing it until the latch fired left
+    // it a few tenths of a nanosecond and let the latch kickback decide.
+    sky130_fd_sc_hd__and4b_2 u_en_pra (.A_N(DONE), .B(PHI), .C(dec_b), .D(VDD), .X(EN_PRA),
         .VPWR(VDD), .VGND(VSS), .VPB(VDD), .VNB(VSS));
 
     sky130_fd_sc_hd__dlygate4sd1_1 u_latch_delay (.A(EN_PRA), .X(latch_delay),
         .VPWR(VDD), .VGND(VSS), .VPB(VDD), .VNB(VSS));
-    sky130_fd_sc_hd__and2_2 u_en_ltc (.A(EN_PRA), .B(latch_delay), .X(EN_LTC),
+    sky130_fd_sc_hd__and3_1 u_en_ltc (.A(EN_PRA), .B(latch_delay), .C(ready3), .X(EN_LTC),
         .VPWR(VDD), .VGND(VSS), .VPB(VDD), .VNB(VSS));
 
     // ------------------------------------------------------------------------

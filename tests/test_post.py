@@ -18,7 +18,7 @@ NAMES = ["v(clk)", "v(vinp)", "v(vinn)", "v(xdut.y)", "v(xdut.vo1p)", "v(xdut.vo
          "v(xdut.done1)", "v(xdut.done2)", "v(xdut.ph2)"]
 
 
-def write_record(path, vin, done_ns=50.0, skip_done=None, v2_feedback=True):
+def write_record(path, vin, done_ns=50.0, skip_done=None, v2_feedback=True, idle_droop=0.0):
     bits, v1, v2 = ideal_first_integrator(vin, CYCLES, v2_feedback=v2_feedback)
     time = np.arange(0.0, (RESET + CYCLES + 1) * PERIOD, 0.1e-9)
     columns = {name: np.zeros_like(time) for name in NAMES}
@@ -37,6 +37,9 @@ def write_record(path, vin, done_ns=50.0, skip_done=None, v2_feedback=True):
         if n != skip_done:
             done[(time >= phase + done_ns * 1e-9) & (time < start + PERIOD)] = VDD
         vo1[time >= phase + done_ns * 1e-9] = v1[n]
+        # the idle Phi1 that follows, where the CMFB refresh shrinks Vo1
+        idle = (time >= start + PERIOD) & (time < start + PERIOD * 1.5)
+        vo1[idle] = v1[n] * (1.0 - idle_droop)
         vo2[time >= start + PERIOD + 60e-9] = v2[n - 1]
     columns["v(xdut.y)"] = y
     columns["v(xdut.vo1p)"] = 0.9 + vo1 / 2
@@ -48,6 +51,15 @@ def write_record(path, vin, done_ns=50.0, skip_done=None, v2_feedback=True):
     header = " ".join(["time"] + NAMES)
     np.savetxt(path, table, header=header, comments="", fmt="%.9e")
     return bits
+
+
+def test_vo1_is_read_in_its_own_phase(tmp_path):
+    # a 10% droop of Vo1 in the idle phase must not reach the figures
+    path = tmp_path / "record.txt"
+    write_record(path, 0.15, idle_droop=0.1)
+    figures = post.modulator_figures(read_wrdata(path), RESET, CYCLES, VDD)
+    assert figures["recon_error_mv"] < 1e-3
+    assert figures["v2_track_mv"] < 1e-3
 
 
 @pytest.mark.parametrize("vin", [0.15, -0.3])
@@ -103,7 +115,7 @@ def test_garbled_and_missing_records(tmp_path):
 
 def test_cpu_time_must_be_in_the_log(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("Total CPU time (seconds) = 12.5\n")
+    log.write_text("Total analysis time (seconds) = 12.5\n")
     assert post.cpu_seconds(log) == pytest.approx(12.5)
     log.write_text("nothing here\n")
     with pytest.raises(RecordError):

@@ -1,0 +1,111 @@
+* finest_step: pulse_driver4 finest pulses of both signs at Vo1 = -0.38, 0 and +0.38 V
+.param en_time = 10n
+.param reset_cycles = 0
+.include $ROOT/benches/sources.sp
+
+vin_p     vin_p 0 {vcm}
+vin_n     vin_n 0 {vcm}
+
+* ------------------------------------------------------------------ bias
+xbias     vdd 0 ibias en_bias vb_pre vbp vref_cm bias
+
+* ------------------------------------------------------------------ comparator outputs
+* kit inverters stand where the comparator's output buffers are
+vcp       cmp_p_source 0 pulse({vdd} 0 200n 0.1n 0.1n 0.6n 1)
+rcp       cmp_p_source cmp_p_in 100
+xcpi      cmp_p_in 0 0 vdd vdd cmp_p sky130_fd_sc_hd__inv_1
+vcn       cmp_n_source 0 pulse({vdd} 0 300n 0.1n 0.1n 0.6n 1)
+rcn       cmp_n_source cmp_n_in 100
+xcni      cmp_n_in 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------ amplitude code: finest step only
+vamp_on   amp_on_source 0 {vdd}
+ramp_on   amp_on_source amp_on 100
+vamp_off  amp_off_source 0 0
+ramp_off  amp_off_source amp_off 100
+
+* ------------------------------------------------------------------ drivers at three output levels
+* The outputs sit on sources so that the charge of each pulse is read as the
+* integral of their current. Each driver sees the wiring of its real load.
+.param swing = 0.19
+xlow      vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_off amp_on
++         vbp vref_cm vcm op_low on_low pulse_driver4
+xmid      vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_off amp_on
++         vbp vref_cm vcm op_mid on_mid pulse_driver4
+xhigh     vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_off amp_on
++         vbp vref_cm vcm op_high on_high pulse_driver4
+
+* 50 ohm between each source and its output keeps the trapezoidal rule from
+* ringing on the source current, which would corrupt the integrals
+vop_low   op_low_source  0 {vcm - swing}
+von_low   on_low_source  0 {vcm + swing}
+vop_mid   op_mid_source  0 {vcm}
+von_mid   on_mid_source  0 {vcm}
+vop_high  op_high_source 0 {vcm + swing}
+von_high  on_high_source 0 {vcm - swing}
+rop_low   op_low_source  op_low  50
+ron_low   on_low_source  on_low  50
+rop_mid   op_mid_source  op_mid  50
+ron_mid   on_mid_source  on_mid  50
+rop_high  op_high_source op_high 50
+ron_high  on_high_source on_high 50
+cw_op_low  op_low  0 20f
+cw_on_low  on_low  0 20f
+cw_op_mid  op_mid  0 20f
+cw_on_mid  on_mid  0 20f
+cw_op_high op_high 0 20f
+cw_on_high on_high 0 20f
+
+.tran 0.1n 400n 0 1n
+.control
+set num_threads=1
+run
+
+* charge into each output over a pulse window and over a quiet window of
+* equal length, whose leakage is subtracted
+meas tran q_p_op_low integ i(vop_low) from=195n to=245n
+meas tran q_p_on_low integ i(von_low) from=195n to=245n
+meas tran q_n_op_low integ i(vop_low) from=295n to=345n
+meas tran q_n_on_low integ i(von_low) from=295n to=345n
+meas tran q_0_op_low integ i(vop_low) from=100n to=150n
+meas tran q_0_on_low integ i(von_low) from=100n to=150n
+meas tran q_p_op_mid integ i(vop_mid) from=195n to=245n
+meas tran q_p_on_mid integ i(von_mid) from=195n to=245n
+meas tran q_n_op_mid integ i(vop_mid) from=295n to=345n
+meas tran q_n_on_mid integ i(von_mid) from=295n to=345n
+meas tran q_0_op_mid integ i(vop_mid) from=100n to=150n
+meas tran q_0_on_mid integ i(von_mid) from=100n to=150n
+meas tran q_p_op_high integ i(vop_high) from=195n to=245n
+meas tran q_p_on_high integ i(von_high) from=195n to=245n
+meas tran q_n_op_high integ i(vop_high) from=295n to=345n
+meas tran q_n_on_high integ i(von_high) from=295n to=345n
+meas tran q_0_op_high integ i(vop_high) from=100n to=150n
+meas tran q_0_on_high integ i(von_high) from=100n to=150n
+
+* Vg-referred step Sn = (q(OUTP) - q(OUTN)) / Ceff1, Ceff1 = 0.76 pF. A CMP_P
+* pulse must move Vo1 negative and a CMP_N pulse positive, so both print
+* positive when they go the right way. Charge pushed into an output enters
+* its source at the + node, so i() is positive.
+let ceff = 0.76e-12
+let d0_low = q_0_op_low - q_0_on_low
+let step_p_low = -((q_p_op_low - q_p_on_low) - d0_low) / ceff * 1e3
+let step_n_low = ((q_n_op_low - q_n_on_low) - d0_low) / ceff * 1e3
+echo "step_p_low_mv = $&step_p_low"
+echo "step_n_low_mv = $&step_n_low"
+let d0_mid = q_0_op_mid - q_0_on_mid
+let step_p_mid = -((q_p_op_mid - q_p_on_mid) - d0_mid) / ceff * 1e3
+let step_n_mid = ((q_n_op_mid - q_n_on_mid) - d0_mid) / ceff * 1e3
+echo "step_p_mid_mv = $&step_p_mid"
+echo "step_n_mid_mv = $&step_n_mid"
+let d0_high = q_0_op_high - q_0_on_high
+let step_p_high = -((q_p_op_high - q_p_on_high) - d0_high) / ceff * 1e3
+let step_n_high = ((q_n_op_high - q_n_on_high) - d0_high) / ceff * 1e3
+echo "step_p_high_mv = $&step_p_high"
+echo "step_n_high_mv = $&step_n_high"
+let finest_min = min(min(min(step_p_low, step_n_low), min(step_p_mid, step_n_mid)), min(step_p_high, step_n_high))
+let finest_max = max(max(max(step_p_low, step_n_low), max(step_p_mid, step_n_mid)), max(step_p_high, step_n_high))
+echo "finest_step_min_mv = $&finest_min"
+echo "finest_step_max_mv = $&finest_max"
+rusage time
+.endc
+.end
