@@ -11,9 +11,10 @@ vy        y_source 0 pulse(0 {vdd} {(reset_cycles+1)*period+60n} 0.2n 0.2n {peri
 vyb       yb_source 0 pulse({vdd} 0 {(reset_cycles+1)*period+60n} 0.2n 0.2n {period-0.2n} {2*period})
 
 * ------------------------------------------------------------------ disturbance
-* equal charge into both outputs while the first OTA is idle
-ikick_p   0 vo1p pulse(0 30u {kick_time} 0.2n 0.2n 5n 1)
-ikick_n   0 vo1n pulse(0 30u {kick_time} 0.2n 0.2n 5n 1)
+* equal charge into both outputs while the first OTA is idle, about 36 fC
+* each, which lifts the floating outputs by 200 mV
+ikick_p   0 vo1p pulse(0 7.2u {kick_time} 0.2n 0.2n 5n 1)
+ikick_n   0 vo1n pulse(0 7.2u {kick_time} 0.2n 0.2n 5n 1)
 
 .tran 0.1n {(reset_cycles+12)*period} 0 2n
 .control

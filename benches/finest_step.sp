@@ -11,10 +11,10 @@ xbias     vdd 0 ibias en_bias vb_pre vbp vref_cm bias
 
 * ------------------------------------------------------------------ comparator outputs
 * kit inverters stand where the comparator's output buffers are
-vcp       cmp_p_source 0 pulse({vdd} 0 200n 0.1n 0.1n 0.6n 1)
+vcp       cmp_p_source 0 pulse({vdd} 0 1000n 0.1n 0.1n 0.6n 1)
 rcp       cmp_p_source cmp_p_in 100
 xcpi      cmp_p_in 0 0 vdd vdd cmp_p sky130_fd_sc_hd__inv_1
-vcn       cmp_n_source 0 pulse({vdd} 0 300n 0.1n 0.1n 0.6n 1)
+vcn       cmp_n_source 0 pulse({vdd} 0 1100n 0.1n 0.1n 0.6n 1)
 rcn       cmp_n_source cmp_n_in 100
 xcni      cmp_n_in 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
 
@@ -25,8 +25,6 @@ vamp_off  amp_off_source 0 0
 ramp_off  amp_off_source amp_off 100
 
 * ------------------------------------------------------------------ drivers at three output levels
-* The outputs sit on sources so that the charge of each pulse is read as the
-* integral of their current. Each driver sees the wiring of its real load.
 .param swing = 0.19
 xlow      vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_off amp_on
 +         vbp vref_cm vcm op_low on_low pulse_driver4
@@ -35,77 +33,88 @@ xmid      vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_o
 xhigh     vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_off amp_on
 +         vbp vref_cm vcm op_high on_high pulse_driver4
 
-* 50 ohm between each source and its output keeps the trapezoidal rule from
-* ringing on the source current, which would corrupt the integrals
-vop_low   op_low_source  0 {vcm - swing}
-von_low   on_low_source  0 {vcm + swing}
-vop_mid   op_mid_source  0 {vcm}
-von_mid   on_mid_source  0 {vcm}
-vop_high  op_high_source 0 {vcm + swing}
-von_high  on_high_source 0 {vcm - swing}
-rop_low   op_low_source  op_low  50
-ron_low   on_low_source  on_low  50
-rop_mid   op_mid_source  op_mid  50
-ron_mid   on_mid_source  on_mid  50
-rop_high  op_high_source op_high 50
-ron_high  on_high_source on_high 50
-cw_op_low  op_low  0 20f
-cw_on_low  on_low  0 20f
-cw_op_mid  op_mid  0 20f
-cw_on_mid  on_mid  0 20f
-cw_op_high op_high 0 20f
-cw_on_high on_high 0 20f
+* Each output sits on 0.5 pF, about its real load, returned to its source
+* through 1 kOhm. The source current then carries the charge of a pulse
+* within a few nanoseconds, with a time constant the time step resolves.
+vop_low  op_low_source 0 {vcm - swing}
+von_low  on_low_source 0 {vcm + swing}
+vop_mid  op_mid_source 0 {vcm}
+von_mid  on_mid_source 0 {vcm}
+vop_high op_high_source 0 {vcm + swing}
+von_high on_high_source 0 {vcm - swing}
+rop_low  op_low_source op_low 1k
+ron_low  on_low_source on_low 1k
+rop_mid  op_mid_source op_mid 1k
+ron_mid  on_mid_source on_mid 1k
+rop_high op_high_source op_high 1k
+ron_high on_high_source on_high 1k
+cop_low  op_low 0 0.5p
+con_low  on_low 0 0.5p
+cop_mid  op_mid 0 0.5p
+con_mid  on_mid 0 0.5p
+cop_high op_high 0 0.5p
+con_high on_high 0 0.5p
 
-.tran 0.1n 400n 0 1n
+.tran 0.1n 1200n 0 0.2n
 .control
 set num_threads=1
 run
 
-* charge into each output over a pulse window and over a quiet window of
-* equal length, whose leakage is subtracted
-meas tran q_p_op_low integ i(vop_low) from=195n to=245n
-meas tran q_p_on_low integ i(von_low) from=195n to=245n
-meas tran q_n_op_low integ i(vop_low) from=295n to=345n
-meas tran q_n_on_low integ i(von_low) from=295n to=345n
-meas tran q_0_op_low integ i(vop_low) from=100n to=150n
-meas tran q_0_on_low integ i(von_low) from=100n to=150n
-meas tran q_p_op_mid integ i(vop_mid) from=195n to=245n
-meas tran q_p_on_mid integ i(von_mid) from=195n to=245n
-meas tran q_n_op_mid integ i(vop_mid) from=295n to=345n
-meas tran q_n_on_mid integ i(von_mid) from=295n to=345n
-meas tran q_0_op_mid integ i(vop_mid) from=100n to=150n
-meas tran q_0_on_mid integ i(von_mid) from=100n to=150n
-meas tran q_p_op_high integ i(vop_high) from=195n to=245n
-meas tran q_p_on_high integ i(von_high) from=195n to=245n
-meas tran q_n_op_high integ i(vop_high) from=295n to=345n
-meas tran q_n_on_high integ i(von_high) from=295n to=345n
-meas tran q_0_op_high integ i(vop_high) from=100n to=150n
-meas tran q_0_on_high integ i(von_high) from=100n to=150n
+* charge into each output in 10 ns from each pulse, less the charge of the
+* 10 ns before it, which carries the same leakage
+meas tran q_p_op_low integ i(vop_low) from=998n to=1008n
+meas tran q_bp_op_low integ i(vop_low) from=988n to=998n
+meas tran q_p_on_low integ i(von_low) from=998n to=1008n
+meas tran q_bp_on_low integ i(von_low) from=988n to=998n
+meas tran q_n_op_low integ i(vop_low) from=1098n to=1108n
+meas tran q_bn_op_low integ i(vop_low) from=1088n to=1098n
+meas tran q_n_on_low integ i(von_low) from=1098n to=1108n
+meas tran q_bn_on_low integ i(von_low) from=1088n to=1098n
+meas tran q_p_op_mid integ i(vop_mid) from=998n to=1008n
+meas tran q_bp_op_mid integ i(vop_mid) from=988n to=998n
+meas tran q_p_on_mid integ i(von_mid) from=998n to=1008n
+meas tran q_bp_on_mid integ i(von_mid) from=988n to=998n
+meas tran q_n_op_mid integ i(vop_mid) from=1098n to=1108n
+meas tran q_bn_op_mid integ i(vop_mid) from=1088n to=1098n
+meas tran q_n_on_mid integ i(von_mid) from=1098n to=1108n
+meas tran q_bn_on_mid integ i(von_mid) from=1088n to=1098n
+meas tran q_p_op_high integ i(vop_high) from=998n to=1008n
+meas tran q_bp_op_high integ i(vop_high) from=988n to=998n
+meas tran q_p_on_high integ i(von_high) from=998n to=1008n
+meas tran q_bp_on_high integ i(von_high) from=988n to=998n
+meas tran q_n_op_high integ i(vop_high) from=1098n to=1108n
+meas tran q_bn_op_high integ i(vop_high) from=1088n to=1098n
+meas tran q_n_on_high integ i(von_high) from=1098n to=1108n
+meas tran q_bn_on_high integ i(von_high) from=1088n to=1098n
 
 * Vg-referred step Sn = (q(OUTP) - q(OUTN)) / Ceff1, Ceff1 = 0.76 pF. A CMP_P
 * pulse must move Vo1 negative and a CMP_N pulse positive, so both print
 * positive when they go the right way. Charge pushed into an output enters
 * its source at the + node, so i() is positive.
 let ceff = 0.76e-12
-let d0_low = q_0_op_low - q_0_on_low
-let step_p_low = -((q_p_op_low - q_p_on_low) - d0_low) / ceff * 1e3
-let step_n_low = ((q_n_op_low - q_n_on_low) - d0_low) / ceff * 1e3
+let step_p_low = -((q_p_op_low - q_p_on_low) - (q_bp_op_low - q_bp_on_low)) / ceff * 1e3
+let step_n_low = ((q_n_op_low - q_n_on_low) - (q_bn_op_low - q_bn_on_low)) / ceff * 1e3
 echo "step_p_low_mv = $&step_p_low"
 echo "step_n_low_mv = $&step_n_low"
-let d0_mid = q_0_op_mid - q_0_on_mid
-let step_p_mid = -((q_p_op_mid - q_p_on_mid) - d0_mid) / ceff * 1e3
-let step_n_mid = ((q_n_op_mid - q_n_on_mid) - d0_mid) / ceff * 1e3
+let step_p_mid = -((q_p_op_mid - q_p_on_mid) - (q_bp_op_mid - q_bp_on_mid)) / ceff * 1e3
+let step_n_mid = ((q_n_op_mid - q_n_on_mid) - (q_bn_op_mid - q_bn_on_mid)) / ceff * 1e3
 echo "step_p_mid_mv = $&step_p_mid"
 echo "step_n_mid_mv = $&step_n_mid"
-let d0_high = q_0_op_high - q_0_on_high
-let step_p_high = -((q_p_op_high - q_p_on_high) - d0_high) / ceff * 1e3
-let step_n_high = ((q_n_op_high - q_n_on_high) - d0_high) / ceff * 1e3
+let step_p_high = -((q_p_op_high - q_p_on_high) - (q_bp_op_high - q_bp_on_high)) / ceff * 1e3
+let step_n_high = ((q_n_op_high - q_n_on_high) - (q_bn_op_high - q_bn_on_high)) / ceff * 1e3
 echo "step_p_high_mv = $&step_p_high"
 echo "step_n_high_mv = $&step_n_high"
 let finest_min = min(min(min(step_p_low, step_n_low), min(step_p_mid, step_n_mid)), min(step_p_high, step_n_high))
 let finest_max = max(max(max(step_p_low, step_n_low), max(step_p_mid, step_n_mid)), max(step_p_high, step_n_high))
 echo "finest_step_min_mv = $&finest_min"
 echo "finest_step_max_mv = $&finest_max"
+
+* change of each sign's step across the three output levels, in percent of
+* its step at mid-scale; charge that a cell dumps as it switches shows here
+let spread_p = (max(max(step_p_low, step_p_mid), step_p_high) - min(min(step_p_low, step_p_mid), step_p_high)) / step_p_mid * 100
+let spread_n = (max(max(step_n_low, step_n_mid), step_n_high) - min(min(step_n_low, step_n_mid), step_n_high)) / step_n_mid * 100
+let spread = max(spread_p, spread_n)
+echo "finest_spread_pct = $&spread"
 rusage time
 .endc
 .end

@@ -5,6 +5,10 @@
 vin_p     vin_p 0 {vcm}
 vin_n     vin_n 0 {vcm}
 
+* After a long power-down the CMFB sink bias may have leaked to ground. The
+* run starts it there, so the reset's replica preset has to restore it.
+.ic v(xdut.xint1.xota.vbn_cm)=0 v(xdut.xint2.xota.vbn_cm)=0
+
 .tran 0.1n {(reset_cycles+5)*period} 0 2n
 .control
 set num_threads=1

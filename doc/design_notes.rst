@@ -75,3 +75,81 @@ held the preamp equalized until the latch was enabled, so the preamp had about
 kickback decided. EN_PRA now rises as soon as a decision clears, so the preamp
 tracks Vg through the whole ready wait, and EN_LTC waits for the ready line.
 The same bench then gave DONE at 34 ns and a worst residual of 1.6 mV.
+
+1.8 Second integrator read 35 mV away from its replay
+-----------------------------------------------------
+
+The first modulator_dc run at tt printed v2_track_mv = 34.8, growing by a few
+millivolts every cycle. The post step read Vo1 at the end of the idle Phi1,
+where Vg1 floats and the CMFB refresh shares the sense capacitors with the
+outputs, which shrinks Vo1 by about a tenth without changing the charge on
+Ci1. Cs2 samples Vo1 at the end of Phi2. Vo1 is now read 3 ns before the end of
+Phi2, and a test with a 10% idle droop in a synthetic record holds the
+figures at zero. The same record then gave v2_track_mv = 11.8 and
+recon_error_mv = 2.1.
+
+1.9 Finest-step bench rang
+--------------------------
+
+The first finest_step deck held the driver outputs on sources through 50 Ohm
+and 20 fF, with a 1 ns largest step. The source currents rang from point to
+point, and the integrated charge changed sign with the time of the pulse. The
+outputs now sit on 0.5 pF through 1 kOhm, the largest step is 0.2 ns, and each
+pulse's charge is taken over 10 ns less the 10 ns before it.
+
+1.10 Cascode-biased steering tried and not kept
+-----------------------------------------------
+
+In the finest cells the steering gates swing between VDD and VCM, so the
+steering devices stay in saturation and the cell's internal node does not
+follow the output. At tt the source device sits in triode with 60 mV across
+it, and the sink side carries most of the finest pulse. A local bias that set
+the steering gates' low level to a cascode voltage (about 0.67 V at tt) gave
+balanced source and sink charge at tt (0.35 mV steps), but 0.9 to 1.1 mV at
+ss_cold, where the source side delivered four times its share, in a copy of
+the same deck with the changed driver netlist. It was not
+kept. The finest_step bench (signoff sim of the schematic at each corner)
+with the VCM-level steering gave 0.25 to 0.28 mV
+at tt, 0.29 to 0.58 mV at ss_cold and 0.28 to 0.37 mV at ff_hot, with the
+step changing by 6 to 7% across the output swing.
+
+1.11 Tails from source-switched coarse cells (open)
+---------------------------------------------------
+
+After DONE, Vg1 keeps drifting 1 to 2 mV at tt and up to 7 mV at ss_cold in
+the direction of the last coarse pulses, and at ss_cold ota1_step took 116 ns
+with an 11 mV residual. The coarse cells (levels 0 and 1 of pulse_driver4,
+level 0 of pulse_driver2) are switched at the source, so the source node, with
+about 100 fF of gate-source and junction capacitance on the twelve level-0
+devices, keeps feeding the output for tens of nanoseconds after each pulse.
+
+Moving those switches to the drain side removed the drift at tt and ff_hot
+and brought the ss_cold residual to 3.8 mV, but the charge of the idle drain
+node made level 0 about twice as large. ota1_step then gave DONE at 53 ns and
+a 3.5 mV residual at tt (against 34 ns and 1.6 mV), and modulator_dc at tt
+read 2.2 mV with 0.33 mW. Neither version met the modulator rows at ss_cold
+(modulator_dc 11.8 and 6.0 mV, modulator_neg 2.5 and 8.4 mV, with v2_track_mv
+between 167 and 347 mV and up to three missed DONE1), so the source-switched
+cells, with which the slow sine was converted at tt, stay in this landing.
+All figures are from signoff sim runs of the schematic. The coarse cells need
+a redesign that keeps the drain switching and rescales level 0 for its extra
+charge.
+
+1.12 Faster preamp and a smaller level 0 tried and not kept
+-----------------------------------------------------------
+
+With the drain switches in place, a run with the preamp bias raised from 8.5
+to 21 uA and the level-0 cell halved ended steps early with residuals of 7 mV
+at tt, 28 mV at ss_cold and 22 mV at ff_hot (ota1_step, schematic). Both
+changes were taken back.
+
+1.13 Second integrator lost at ss_cold
+--------------------------------------
+
+At ss_cold the second integrator's sampled output departs from the ideal
+replay of the same bits and v1 by 167 to 347 mV rms in both DC runs, while
+the first integrator still reconstructs within 2.5 to 12 mV. The cause is not
+found yet. The finest_step bench shows that at ss_cold the finest PMOS
+sources deliver no charge (the steering gates at VCM leave them too little
+Vsg at 1.62 V and -40 C), so each finest pulse comes from the sinks alone,
+and the second OTA's steered cells are built the same way.

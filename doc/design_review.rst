@@ -20,10 +20,10 @@ The first review gave the following cases.
 ==== ========= ============================================ ============================================== ============================================
 Case Severity  Failing case                                 Fix                                            Covered by
 ==== ========= ============================================ ============================================== ============================================
-R1   serious   Offset read from Vo1 from reset at VIN = 0   Offset taken from the charge across Ci1         ``offset`` bench (offset_mv); test
+R1   serious   Offset read from Vo1 from reset at VIN = 0   Offset taken from the charge across Ci1        ``offset`` bench (offset_mv); test
                counts the first move of Vg1 from 0 to the   between the first DONE and the DONE four       ``test_offset_from_ci_charge_reads_trip_point``
                trip point and nearly doubles the offset.    integrations later.
-R2   serious   Quantizer strobed at the fall of Phi1 left y Strobe on DONE2 (fall of Phi1 as fallback),     ``modulator_dc`` and ``modulator_neg`` print
+R2   serious   Quantizer strobed at the fall of Phi1 left y Strobe on DONE2 (fall of Phi1 as fallback),    ``modulator_dc`` and ``modulator_neg`` print
                changing as Phi2 began, so the first OTA     DONE2 isolates Vg2 first, and the first OTA's  latest_done1_ns of all 16 integrations
                fired its first pulse the wrong way and      controller starts from PH2D.
                missed DONE at ss_cold.
@@ -52,15 +52,17 @@ A second reading of the plan gave three more cases.
 ==== ========= ============================================ ============================================== ============================================
 Case Severity  Failing case                                 Fix                                            Covered by
 ==== ========= ============================================ ============================================== ============================================
-S1   serious   A second integrator whose Cd2 never reaches  Both DC benches replay the measured bits and    rows second_integrator_dc and
+S1   serious   A second integrator whose Cd2 never reaches  Both DC benches replay the measured bits and   rows second_integrator_dc and
                Vg2 passes every row, because the            v1 through the ideal second integrator and     second_integrator_neg (v2_track_mv), and
                reconstruction holds for any bits and the    compare v2, and check each next bit against    loop_decisions_dc and loop_decisions_neg;
                model replays the transistors' bits.         the sign of v2.                                test ``test_missing_second_feedback_is_visible_in_v2``
-S2   serious   A sequencer that releases reset one cycle    Reset held two full cycles after EN_BIAS; the  pending until the sequencer is built
-               after EN_BIAS raises VALID on an unsettled   wakeup row fails when a common mode at VALID
-               CMFB.                                        is outside its limit.
-S3   serious   A finest cell steered by a switch in triode  The finest cells' internal nodes are isolated  pulse driver bench at Vo = 0.9 +- 0.19 V;
-               moves its internal node between VCM and the  (cascode or steering kept in saturation); the  pending on the extracted driver
-               output, which can reverse or double the      finest step is checked in both directions at
-               finest pulse at Vo1 = +-0.38 V.              Vo1 = +-0.38 V.
+S2   serious   A sequencer that releases reset one cycle    The sequencer holds reset two full cycles      rows wake_cm_first, wake_cm_second and
+               after EN_BIAS raises VALID on an unsettled   after EN_BIAS. The wakeup bench starts with    wake_cm_virtual_ground (common modes where
+               CMFB.                                        the sink bias at ground and fails when a       VALID will rise); the sequencer and wake_ns
+                                                            common mode is outside 0.1 V of VCM (Vg1: 50   are pending until it is built
+                                                            mV of VREFN).
+S3   serious   A finest cell steered by a switch in triode  The finest cells' steering gates swing         ``finest_step`` bench at Vo1 = -0.38, 0 and
+               moves its internal node between VCM and the  between VDD and VCM, so the steering devices   +0.38 V, rows finest_step_direction,
+               output, which can reverse or double the      stay in saturation and the internal node does  finest_step_dumped and finest_step_size;
+               finest pulse at Vo1 = +-0.38 V.              not follow the output.                         the extracted driver is pending
 ==== ========= ============================================ ============================================== ============================================

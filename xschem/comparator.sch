@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 1060 30 0 1 {name=l9 lab=CS}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l10 lab=VB}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=VDD}
-T {1.5x the VB reference, long L} 1020 50 0 0 0.2 0.2 {}
+T {three times the VB_PRE diode, long L} 1020 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MEQN W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 lab=PRP}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l14 lab=ENPB}
