@@ -12,7 +12,7 @@ vyb       yb_source 0 pulse({vdd} 0 {(reset_cycles+1)*period+60n} 0.2n 0.2n {per
 
 * ------------------------------------------------------------------ disturbance
 * equal charge into both outputs while the first OTA is idle, about 36 fC
-* each, which lifts the floating outputs by 200 mV
+* each, which lifts the floating outputs by 240 to 310 mV across the corners
 ikick_p   0 vo1p pulse(0 7.2u {kick_time} 0.2n 0.2n 5n 1)
 ikick_n   0 vo1n pulse(0 7.2u {kick_time} 0.2n 0.2n 5n 1)
 

@@ -11,7 +11,8 @@ Dolstep design notes
 
 Each failure below was met in a simulation of this project's own circuits or
 benches. The cause was found from the waveforms of that run, and the fix is in
-the sources. Figures are from the schematic, with junction areas and estimated
+the sources. The runs of 1.1 to 1.4 were short block decks that are not kept
+in the project, so their figures cannot be rerun from it. Figures are from the schematic, with junction areas and estimated
 wire loads, unless a note says otherwise.
 
 1.1 Transmission gate too resistive at ss_cold
@@ -74,7 +75,11 @@ held the preamp equalized until the latch was enabled, so the preamp had about
 0.3 ns to develop and its outputs reached only 10 mV before the latch's
 kickback decided. EN_PRA now rises as soon as a decision clears, so the preamp
 tracks Vg through the whole ready wait, and EN_LTC waits for the ready line.
-The same bench then gave DONE at 34 ns and a worst residual of 1.6 mV.
+The same bench then gave DONE at 34 ns and a worst residual of 1.6 mV in a
+signoff sim run at tt. With KLU selected afterwards (1.5), the same deck reads
+3.6 mV in signoff run, so the residual moves with the solver's time steps,
+which points to final decisions taken near the comparator's resolution while
+Vg1 still moves.
 
 1.8 Second integrator read 35 mV away from its replay
 -----------------------------------------------------

@@ -1,7 +1,7 @@
 # Dolstep
 
-Dolstep is a SKY130 hard macro for phase-current and battery-sense channels: a
-second-order, single-loop, single-bit switched-capacitor delta-sigma
+Dolstep is a SKY130 hard macro for phase-current and battery-sense channels.
+It is a second-order, single-loop, single-bit switched-capacitor delta-sigma
 modulator, clocked at 4 MHz with an oversampling ratio of 64 (31.25 kHz band)
 and a full scale of ±0.6 V differential. Both integrators use dynamic
 comparator-based OTAs. Each OTA fires a comparator on its virtual ground,
@@ -94,8 +94,10 @@ defined in signoff/dolstep.toml.
 
 The analysis time that each deck prints (`rusage time`, one thread, with
 eight runs sharing the machine) is given in seconds in the following table.
-The whole `signoff run` took 43 minutes on 8 cores, above the 30 minutes
-aimed at, with modulator_sine at tt the longest single run.
+The spec check of `signoff run` took 42 to 43 minutes on 8 cores in two
+runs, and `.ci/run` about 46 minutes, above the 30 minutes aimed at. The 30
+offset samples take about 40% of the CPU time, and modulator_sine at tt is the
+longest single run.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
