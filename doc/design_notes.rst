@@ -19,7 +19,7 @@ wire loads, unless a note says otherwise.
 ----------------------------------------------
 
 The first tgate (NMOS 1/0.15, PMOS 2/0.15) read about 2.4 kOhm near mid-rail
-in a short on-resistance run at ss_cold, against the 500 Ohm that a Phi2-path
+in a short on-resistance run of the schematic at ss_cold, against the 500 Ohm that a Phi2-path
 switch may have. The PMOS side conducts little at 1.62 V and -40 C with the
 source near 0.9 V. The gate was widened to NMOS 4/0.15 and PMOS 12/0.15, and
 the integrators place two in parallel where a path carries Cs1 or Ci1 charge.
@@ -28,7 +28,7 @@ the integrators place two in parallel where a path carries Cs1 or Ci1 charge.
 -------------------------------------
 
 With minimum preamp loads, the comparator's input-referred offset came to
-about 6.5 mV sigma in a short mismatch run at tt, above the 6 mV total of the
+about 6.5 mV sigma in a short mismatch run of the schematic at tt, above the 6 mV total of the
 offset budget. The diode loads were enlarged to 2/2 (4 um2) and the input pair
 kept at two LVT devices of 16/0.5 per side.
 
@@ -52,7 +52,7 @@ every corner.
 1.5 Slice bench ten times slower than estimated
 -----------------------------------------------
 
-The first ota1_step run at tt took 10.7 minutes. Its ``.tran 0.1n`` line left
+The first ota1_step run at tt (signoff sim, schematic) took 10.7 minutes. Its ``.tran 0.1n`` line left
 the largest internal step at 0.1 ns for the whole run. Every deck now gives a
 2 ns largest step and keeps the 0.1 ns output grid through ``linearize``, and
 sources.sp selects KLU, which ran a 680 ns slice of the same deck in 21 s of
@@ -69,8 +69,10 @@ that line and fails where it is missing.
 1.7 Wrong decisions 13 mV from zero
 -----------------------------------
 
-The first ota1_step at tt ended its steps 1 to 6 mV from zero (residual 6.2
-mV), and the staircase took wrong-way pulses with Vg at -13 mV. The control
+The first ota1_step at tt (signoff sim, schematic) ended its steps 1 to 6 mV
+from zero (residual 6.2 mV), and the staircase took wrong-way pulses with Vg
+at -13 mV. The preamp voltages come from a second run of the same deck that
+saved the comparator's inner nodes. The control
 held the preamp equalized until the latch was enabled, so the preamp had about
 0.3 ns to develop and its outputs reached only 10 mV before the latch's
 kickback decided. EN_PRA now rises as soon as a decision clears, so the preamp
@@ -84,7 +86,7 @@ Vg1 still moves.
 1.8 Second integrator read 35 mV away from its replay
 -----------------------------------------------------
 
-The first modulator_dc run at tt printed v2_track_mv = 34.8, growing by a few
+The first modulator_dc run at tt (signoff sim, schematic) printed v2_track_mv = 34.8, growing by a few
 millivolts every cycle. The post step read Vo1 at the end of the idle Phi1,
 where Vg1 floats and the CMFB refresh shares the sense capacitors with the
 outputs, which shrinks Vo1 by about a tenth without changing the charge on
@@ -153,8 +155,53 @@ changes were taken back.
 
 At ss_cold the second integrator's sampled output departs from the ideal
 replay of the same bits and v1 by 167 to 347 mV rms in both DC runs, while
-the first integrator still reconstructs within 2.5 to 12 mV. The cause is not
-found yet. The finest_step bench shows that at ss_cold the finest PMOS
+the first integrator still reconstructs within 2.5 to 12 mV (signoff sim
+and signoff run, schematic). In the signoff run records DONE2 is missed in 2
+of 16 phases at +150 mV and in 6 of 16 at -300 mV, and comes as late as 101
+and 113 ns in others, so Vg2 is left away from zero. Why the second OTA is so
+slow at ss_cold is not found yet. The finest_step bench shows that at ss_cold the finest PMOS
 sources deliver no charge (the steering gates at VCM leave them too little
 Vsg at 1.62 V and -40 C), so each finest pulse comes from the sinks alone,
 and the second OTA's steered cells are built the same way.
+
+1.14 Bench lines that could not work
+------------------------------------
+
+Reading the decks before their first runs showed three faults. cm_step and
+wakeup used ``.param`` names (kick_time, vcm, reset_cycles) inside
+``.control``, where ngspice does not see them, and modulator_dc multiplied
+the supply current by ``vdd``, which there is the node vector and not the
+supply value, and left out the bench's 10 uA bias current. The times are now
+written as numbers with a comment, cm_step reads VCM with its own measure,
+and power_mw is the sum of the VDD and IBIAS source currents times the mean
+supply voltage.
+
+1.15 Common-mode kick four times too large
+------------------------------------------
+
+The first cm_step run at tt (signoff sim, schematic) printed cm_kick_mv =
+830, against the 200 mV disturbance of the row. The 30 uA, 5 ns kick was
+sized for the whole output capacitance, but in the idle phase Vg1 floats and
+each output carries only about 0.18 pF. The kick is now 7.2 uA for 5 ns, which
+lifts the outputs by 271, 244 and 306 mV at tt, ss_cold and ff_hot (signoff
+run, schematic), still more than the row asks.
+
+1.16 First CMFB settles high at ff_hot (open)
+---------------------------------------------
+
+In signoff run (schematic) at ff_hot the first output common mode reads
+0.979 V before the cm_step kick and 0.970 V eight cycles after it, and 1.020 V
+in the wakeup run, against 0.90 to 0.92 V at tt. The kick is recovered, but
+the loop's own settling point is 70 to 80 mV above VCM, which fails
+cm_stability and wake_cm_first. The cause is not analysed yet.
+
+1.17 Finest sources starved at ss_cold (open)
+---------------------------------------------
+
+In the finest_step run at ss_cold (signoff run, schematic) the finest cells'
+PMOS sources put no measurable charge into the outputs, and the step is the
+sink's alone, 0.23 fC for a CMP_P pulse and 0.41 fC for a CMP_N pulse. With
+the steering gates at VCM the steering PMOS has at most 0.72 V of Vsg at
+1.62 V. At tt the same device carries about 1 nA at 0.65 V of Vsg in a DC
+sweep (scratch deck, not kept), so at ss_cold and -40 C it is nearly off. The CMP_N step (0.58 mV) breaks the 0.35
+mV budget. The cascode bias of 1.10 was the first attempt at a fix.

@@ -87,6 +87,10 @@ which exists yet. A row that misses at any corner is on the pending list.
 | wake_cm_second | 0.8 to 1.0 | V | 0.838 | 0.809 | 0.887 | met |
 | wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.609 | 0.610 | 0.692 | missed at ff_hot |
 
+power_down_current is the VDD current alone. The bench's 10 µA into IBIAS
+keeps flowing in power-down and is not counted in it, while power counts it as
+drawn from the supply.
+
 The rows wake_up, model_tracking, peak_sndr and the five sequencer rows are
 not measured, because the sequencer and the model are not built. The project's
 own rows (second_integrator, loop_decisions, finest_step and wake_cm) are
