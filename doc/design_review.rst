@@ -66,3 +66,41 @@ S3   serious   A finest cell steered by a switch in triode  The finest cells' st
                output, which can reverse or double the      stay in saturation and the internal node does  finest_step_dumped and finest_step_size;
                finest pulse at Vo1 = +-0.38 V.              not follow the output.                         the extracted driver is pending
 ==== ========= ============================================ ============================================== ============================================
+
+3. Review of the pulse driver and common-mode loop
+==================================================
+
+The pulse drivers and the common-mode reference were changed after the
+schematic corners were run: drain-switched coarse cells, sink-only steered
+fine cells, and a replica of the level-0 source and sink for VREF_CM
+(README, section 1). The changed description was reviewed against the
+specification alone, by reading and hand calculation with no simulation, and
+gave the following cases. The switches of the coarse cells were lengthened to
+0.5 um and the mid-rail transmission gates were given LVT devices after this
+review, for the leakage and ss_cold reasons in the design notes (2.3 and
+2.4).
+
+==== ========= ============================================ ============================================== ============================================
+Case Severity  Failing case                                 Fix or reason for none                         Covered by
+==== ========= ============================================ ============================================== ============================================
+T1   serious   Worst-case alignment of a full-scale kick    Step ratios held at 8 to 10 (130, 17, 2.1 and  ``ota1_step`` done_ns at ss_cold; a sweep
+               at ss_cold needs up to 35 comparisons, or    0.25 mV). The comparison loop at ss_cold is    of the kick alignment is not run
+               102 to 140 ns at 3 to 4 ns each, against     not shortened yet, so the case stays open
+               DONE within 100 ns.                          while ota1_done_time misses at ss_cold.
+T2   serious   At ff_hot the replica sink sits at its gate  Coarse source and sink charges matched within  ``cm_step`` cm_error_mv at every corner;
+               voltage, not at VCM, and the sink-only fine  about 10% at every corner (cell charge runs    rows wake_cm_first and wake_cm_second. The
+               pulses pull the common mode down, so the     in the design notes). Biasing the replica at   replica at the operating drain voltage is
+               static error can reach 23 to 45 mV.          the outputs' drain voltage is not done.        not built
+T3   serious   The fine sinks hang on VBN_CM, the CMFB's    Not fixed. The finest step is measured with    ``finest_step`` (VBN_CM at VREF_CM) and the
+               actuator, so the finest step moves with the  VBN_CM at VREF_CM, and the residual in the     residual of ``ota1_step`` in the loop; a
+               common-mode loop and may leave 0.1 to 0.35   loop. A static replica tap for the fine sinks  bench that forces VBN_CM off its value is
+               mV under a 45 mV shift of VBN_CM.            would remove the dependence.                   not run
+T4   serious   The fine sinks conduct in power-down, and a  In power-down VBP is pulled to VDD, so the     ``wakeup`` pd_current_ua at ff_hot
+               one-shot fired with no ramp current never    replica drops VREF_CM to 0 V, and RST_INT
+               ends.                                        (held through power-down) ties VBN_CM to it.
+                                                            The controllers are held idle by the reset,
+                                                            so no one-shot fires.
+T5   minor     Reset presetting only VBN_CM leaves the      Already in the design: the reset ties Vo to    rows wake_cm_first and wake_cm_second
+               sense capacitors charged to Vo - VREF_CM     VCM as well as VBN_CM to VREF_CM.
+               when the outputs drifted in power-down.
+==== ========= ============================================ ============================================== ============================================

@@ -24,22 +24,22 @@ xinv_g     GB     VSS VSS VDD VDD G   sky130_fd_sc_hd__inv_2
 xand_phi   PH2D RSTB VSS VSS VDD VDD PHI sky130_fd_sc_hd__and2_1
 
 * ------------------------------------------------------------------ sampling switches
-xsin_p1    VDD VSS VINP CSLP PH1D PH1DB tgate
-xsin_p2    VDD VSS VINP CSLP PH1D PH1DB tgate
-xsin_n1    VDD VSS VINN CSLN PH1D PH1DB tgate
-xsin_n2    VDD VSS VINN CSLN PH1D PH1DB tgate
+xsin_p1    VDD VSS VINP CSLP PH1D PH1DB tgate_lvt
+xsin_p2    VDD VSS VINP CSLP PH1D PH1DB tgate_lvt
+xsin_n1    VDD VSS VINN CSLN PH1D PH1DB tgate_lvt
+xsin_n2    VDD VSS VINN CSLN PH1D PH1DB tgate_lvt
 xsrp_p     VDD VSS CSRP VREFN PH1 PH1B tgate
 xsrp_n     VDD VSS CSRN VREFN PH1 PH1B tgate
 
 * ------------------------------------------------------------------ DAC switches
-xdac_pp1   VDD VSS CSLP VREFP DP DPB tgate
-xdac_pp2   VDD VSS CSLP VREFP DP DPB tgate
-xdac_np1   VDD VSS CSLN VREFN DP DPB tgate
-xdac_np2   VDD VSS CSLN VREFN DP DPB tgate
-xdac_pn1   VDD VSS CSLP VREFN DN DNB tgate
-xdac_pn2   VDD VSS CSLP VREFN DN DNB tgate
-xdac_nn1   VDD VSS CSLN VREFP DN DNB tgate
-xdac_nn2   VDD VSS CSLN VREFP DN DNB tgate
+xdac_pp1   VDD VSS CSLP VREFP DP DPB tgate_lvt
+xdac_pp2   VDD VSS CSLP VREFP DP DPB tgate_lvt
+xdac_np1   VDD VSS CSLN VREFN DP DPB tgate_lvt
+xdac_np2   VDD VSS CSLN VREFN DP DPB tgate_lvt
+xdac_pn1   VDD VSS CSLP VREFN DN DNB tgate_lvt
+xdac_pn2   VDD VSS CSLP VREFN DN DNB tgate_lvt
+xdac_nn1   VDD VSS CSLN VREFP DN DNB tgate_lvt
+xdac_nn2   VDD VSS CSLN VREFP DN DNB tgate_lvt
 
 * ------------------------------------------------------------------ Vg-side switches
 xsg_p1     VDD VSS CSRP VGP G GB tgate
@@ -51,8 +51,8 @@ xsg_n2     VDD VSS CSRN VGN G GB tgate
 * Vg to VREFN and Vo to VCM, nothing across Ci
 xrst_gp    VDD VSS VGP VREFN RST RSTB tgate
 xrst_gn    VDD VSS VGN VREFN RST RSTB tgate
-xrst_op    VDD VSS VOP VCM   RST RSTB tgate
-xrst_on    VDD VSS VON VCM   RST RSTB tgate
+xrst_op    VDD VSS VOP VCM   RST RSTB tgate_lvt
+xrst_on    VDD VSS VON VCM   RST RSTB tgate_lvt
 
 * ------------------------------------------------------------------ capacitors
 * 50 fF unit: 2 fF/um2 on (4.85 + 0.15) um squared

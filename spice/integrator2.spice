@@ -25,22 +25,22 @@ xinv_g     GB     VSS VSS VDD VDD G   sky130_fd_sc_hd__inv_2
 xand_phi   PH1D RSTB VSS VSS VDD VDD PHI sky130_fd_sc_hd__and2_1
 
 * ------------------------------------------------------------------ sampling switches
-xsin_p     VDD VSS VIP  CSLP PH2D PH2DB tgate
-xsin_n     VDD VSS VIN  CSLN PH2D PH2DB tgate
+xsin_p     VDD VSS VIP  CSLP PH2D PH2DB tgate_lvt
+xsin_n     VDD VSS VIN  CSLN PH2D PH2DB tgate_lvt
 xsrp_p     VDD VSS CSRP VREFN PH2 PH2B tgate
 xsrp_n     VDD VSS CSRN VREFN PH2 PH2B tgate
-xsdl_p     VDD VSS CDLP VCM  PH2D PH2DB tgate
-xsdl_n     VDD VSS CDLN VCM  PH2D PH2DB tgate
+xsdl_p     VDD VSS CDLP VCM  PH2D PH2DB tgate_lvt
+xsdl_n     VDD VSS CDLN VCM  PH2D PH2DB tgate_lvt
 xsdr_p     VDD VSS CDRP VREFN PH2 PH2B tgate
 xsdr_n     VDD VSS CDRN VREFN PH2 PH2B tgate
 
 * ------------------------------------------------------------------ integration switches
-xscm_p     VDD VSS CSLP VCM  PH1 PH1B tgate
-xscm_n     VDD VSS CSLN VCM  PH1 PH1B tgate
-xdac_pp    VDD VSS CDLP VREFP DP DPB tgate
-xdac_np    VDD VSS CDLN VREFN DP DPB tgate
-xdac_pn    VDD VSS CDLP VREFN DN DNB tgate
-xdac_nn    VDD VSS CDLN VREFP DN DNB tgate
+xscm_p     VDD VSS CSLP VCM  PH1 PH1B tgate_lvt
+xscm_n     VDD VSS CSLN VCM  PH1 PH1B tgate_lvt
+xdac_pp    VDD VSS CDLP VREFP DP DPB tgate_lvt
+xdac_np    VDD VSS CDLN VREFN DP DPB tgate_lvt
+xdac_pn    VDD VSS CDLP VREFN DN DNB tgate_lvt
+xdac_nn    VDD VSS CDLN VREFP DN DNB tgate_lvt
 xsg_p      VDD VSS CSRP VGP G GB tgate
 xsg_n      VDD VSS CSRN VGN G GB tgate
 xsgd_p     VDD VSS CDRP VGP G GB tgate
@@ -49,8 +49,8 @@ xsgd_n     VDD VSS CDRN VGN G GB tgate
 * ------------------------------------------------------------------ reset
 xrst_gp    VDD VSS VGP VREFN RST RSTB tgate
 xrst_gn    VDD VSS VGN VREFN RST RSTB tgate
-xrst_op    VDD VSS VOP VCM   RST RSTB tgate
-xrst_on    VDD VSS VON VCM   RST RSTB tgate
+xrst_op    VDD VSS VOP VCM   RST RSTB tgate_lvt
+xrst_on    VDD VSS VON VCM   RST RSTB tgate_lvt
 
 * ------------------------------------------------------------------ capacitors
 * Cs2, 4 units a side

@@ -15,22 +15,29 @@ C {devices/ipin.sym} 40 320 0 0 {name=p4 lab=EN}
 C {devices/opin.sym} 40 360 0 0 {name=p5 lab=VB_PRE}
 C {devices/opin.sym} 40 400 0 0 {name=p6 lab=VBP}
 C {devices/opin.sym} 40 440 0 0 {name=p7 lab=VREF_CM}
-T {reference diode} 340 80 0 0 0.35 0.35 {}
+T {reference diode and sink replica} 340 80 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN0 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 2 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 420 230 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l4 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 420 200 2 0 {name=l5 sig_type=std_logic lab=VSS}
-T {10 uA at 5 uA/sq, density of the driver sinks} 340 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 200 0 0 {name=RREF W=0.35 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 170 2 0 {name=l8 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 700 230 2 0 {name=l9 sig_type=std_logic lab=VREF_CM}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {about 60 kohm, filter with CREF} 640 245 0 0 0.2 0.2 {}
+T {10 uA reference} 340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CREF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 2 0 {name=l13 sig_type=std_logic lab=VREF_CM}
 C {devices/lab_pin.sym} 1000 230 2 0 {name=l14 sig_type=std_logic lab=VSS}
 T {about 0.3 pF, absorbs CMFB preset kicks} 940 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MPR L=0.5 W=2.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 230 2 0 {name=l70 sig_type=std_logic lab=VREF_CM}
+C {devices/lab_pin.sym} 1320 170 2 0 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=l72 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1320 200 2 0 {name=l73 sig_type=std_logic lab=VDD}
+T {replica of one level-0 source finger} 1240 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNR L=0.15 W=0.96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 2 0 {name=l76 sig_type=std_logic lab=VREF_CM}
+C {devices/lab_pin.sym} 1620 230 2 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l78 sig_type=std_logic lab=VREF_CM}
+C {devices/lab_pin.sym} 1620 200 2 0 {name=l79 sig_type=std_logic lab=VSS}
+T {replica sink diode, level-0 sink over 7} 1540 245 0 0 0.2 0.2 {}
 T {driver source bias} 340 340 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 460 0 0 {name=MN1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 430 2 0 {name=l18 sig_type=std_logic lab=vbp_leg}
