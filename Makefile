@@ -7,26 +7,28 @@ CONFIG       ?= signoff/dolstep.toml
 BENCH        ?= modulator_sine
 CORNER       ?= tt
 XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES       := $(basename $(notdir $(wildcard xschem/*.sch)))
 CONTROLS     := ota_control4 ota_control2
 XSCHEM_NETS  := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 LOGIC_NETS   := $(addprefix build/logic/,$(addsuffix .spice,$(CONTROLS)))
+LAYOUTS      := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all deps netlists test sim sine signoff clean
+.PHONY: all deps netlists layout test sim sine signoff clean
 
 all: netlists
 
 # ---------------------------------------------------------------- set-up
 deps:
-	@for tool in ngspice xschem iverilog signoff; do \
+	@for tool in ngspice xschem iverilog magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ---------------------------------------------------------------- netlists
-netlists: $(XSCHEM_NETS) $(LOGIC_NETS)
+netlists: $(XSCHEM_NETS) $(LOGIC_NETS) $(LAYOUTS)
 
 # xschem needs its own folder in HOME, and memory undo when runs overlap
 build/xschem/%.spice: xschem/%.sch
@@ -38,6 +40,16 @@ build/xschem/%.spice: xschem/%.sch
 build/logic/%.spice: logic/%.v tools/v2spice.py
 	@mkdir -p build/logic
 	$(PYTHON) tools/v2spice.py $< -o $@
+
+# ---------------------------------------------------------------- layout
+layout: $(LAYOUTS)
+
+# a failed Magic run leaves no GDS behind
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	    || { cat build/layout/$*.log >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@" >&2; cat build/layout/$*.log >&2; exit 1; }
 
 # ---------------------------------------------------------------- checks
 test: deps netlists
