@@ -40,16 +40,19 @@ proc via2 {x y} {
 
 # ---------------------------------------------------------------- floorplan
 # Channels from top to bottom. The upper band takes the strips of the row
-# above, nearest first, and the lower band the gates of the row below.
+# above, nearest first, and the lower band the gates of the row below,
+# nearest the row first. Each member of a pair is flanked by the same nets
+# as its twin, and NET~x is an extra supply track kept for that purpose.
 set channels {
-    ch0 {}                              {VB EN_PRA}
-    ch1 {VDD ENPB CS PRP PRN}           {INP INN}
-    ch2 {CS PRN PRP}                    {INN INP}
-    ch3 {CS PRP PRN}                    {PRP PRN ENPB}
-    ch4 {VSS PRP PRN}                   {EN_LTC PRP PRN}
-    ch5 {LTAIL VSS XP XN}               {LN LP EN_PRA}
-    ch6 {VSS OUTP OUTN LP LN XP XN ENPB} {EN_LTC LN LP}
-    ch7 {VDD XP XN LP LN OUTP OUTN}     {}
+    ch0 {}                                  {VB EN_PRA}
+    ch1 {VDD ENPB CS PRP PRN CS~a}          {INP INN}
+    ch2 {CS PRN PRP CS~a}                   {INN INP}
+    ch3 {CS PRP PRN CS~a}                   {ENPB PRP PRN ENPB~a}
+    ch4 {VSS~a PRP PRN VSS}                 {EN_LTC PRP PRN EN_LTC~a}
+    ch5 {VSS XP XN VSS~a LTAIL}             {EN_PRA LN LP EN_PRA~a}
+    ch6 {VSS OUTP OUTN VSS~a LP LN VSS~b XP XN VSS~c ENPB}
+        {EN_LTC LP LN EN_LTC~a}
+    ch7 {VDD XP XN VDD~a LP LN VDD~b OUTP OUTN VDD~c} {}
 }
 set wells {ch3 ch6}
 
@@ -104,15 +107,19 @@ set rows {
     }
 }
 
-# metal3 lanes: net x first and last channel
+# metal3 lanes: net x first and last channel. A net without a mirror twin
+# gets a lane on each side, so that its coupling to a pair stays equal.
 set lanes [list \
+    CS     -0.395  ch1 ch3 \
     CS      0.395  ch1 ch3 \
     PRP    -$x_lane_pr ch1 ch4 \
     PRN     $x_lane_pr ch1 ch4 \
     INP    -1.975  ch1 ch2 \
     INN     1.975  ch1 ch2 \
+    ENPB   -1.185  ch1 ch6 \
     ENPB    1.185  ch1 ch6 \
-    EN_PRA -1.185  ch0 ch5 \
+    EN_PRA -3.300  ch0 ch5 \
+    EN_PRA  3.300  ch0 ch5 \
     EN_LTC  0.000  ch4 ch6 \
     XP     -1.900  ch5 ch7 \
     XN      1.900  ch5 ch7 \
@@ -120,6 +127,7 @@ set lanes [list \
     LN      2.600  ch5 ch7 \
     OUTP   -3.600  ch6 ch7 \
     OUTN    3.600  ch6 ch7 ]
+set pairs {PRP PRN INP INN XP XN LP LN OUTP OUTN}
 
 # ---------------------------------------------------------------- device shape
 proc is_pfet {type} {return [string match pfet* $type]}
@@ -301,12 +309,12 @@ foreach {net x first last} $lanes {
     set i2 [lsearch $chs $last]
     set ys {}
     foreach ch [lrange $chs $i1 $i2] {
-        foreach band {u l} {
-            if {[info exists track($ch,$band,$net)]} {
-                via2 $x $track($ch,$band,$net)
-                add_point $ch $band $net $x
-                lappend ys $track($ch,$band,$net)
-            }
+        foreach key [array names track $ch,*] {
+            lassign [split $key ,] - band name
+            if {[lindex [split $name ~] 0] ne $net} continue
+            via2 $x $track($key)
+            add_point $ch $band $name $x
+            lappend ys $track($key)
         }
     }
     set ys [lsort -real $ys]
@@ -319,19 +327,28 @@ foreach {net x first last} $lanes {
 # the whole width on both sides to keep their loads equal.
 foreach key [array names track] {
     lassign [split $key ,] ch band net
-    switch -- $net {
+    switch -- [lindex [split $net ~] 0] {
         VDD     {add_point $ch $band $net -$x_vdd; add_point $ch $band $net $x_vdd}
         VSS     {add_point $ch $band $net -$x_vss; add_point $ch $band $net $x_vss}
         PRP - PRN {add_point $ch $band $net -$x_lane_pr; add_point $ch $band $net $x_lane_pr}
+    }
+    if {[string match *~* $net]} {
+        add_point $ch $band $net -$x_lane_pr
+        add_point $ch $band $net $x_lane_pr
     }
 }
 
 foreach key [array names points] {
     lassign [split $key ,] ch band net
     set xs [lsort -real $points($key)]
+    if {[lsearch $pairs $net] < 0} {
+        set reach [expr {max(-[lindex $xs 0], [lindex $xs end])}]
+        lappend xs -$reach $reach
+        set xs [lsort -real $xs]
+    }
     set ty $track($ch,$band,$net)
     rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
-    if {$net eq "VDD" || $net eq "VSS"} {
+    if {[lindex [split $net ~] 0] in {VDD VSS}} {
         via1 [lindex $xs 0] $ty
         via1 [lindex $xs end] $ty
     }
