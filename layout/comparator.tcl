@@ -50,7 +50,7 @@ set channels {
     ch3 {CS PRP PRN CS~a}                   {ENPB PRP PRN ENPB~a}
     ch4 {VSS~a PRP PRN VSS}                 {EN_LTC PRP PRN EN_LTC~a}
     ch5 {VSS XP XN VSS~a LTAIL}             {EN_PRA LN LP EN_PRA~a}
-    ch6 {VSS OUTP OUTN VSS~a LP LN VSS~b XP XN VSS~c ENPB}
+    ch6 {VSS OUTP OUTN VSS~a LP LN VSS~b XN XP VSS~c ENPB}
         {EN_LTC LP LN EN_LTC~a}
     ch7 {VDD XP XN VDD~a LP LN VDD~b OUTP OUTN VDD~c} {}
 }
@@ -332,7 +332,7 @@ foreach key [array names track] {
         VSS     {add_point $ch $band $net -$x_vss; add_point $ch $band $net $x_vss}
         PRP - PRN {add_point $ch $band $net -$x_lane_pr; add_point $ch $band $net $x_lane_pr}
     }
-    if {[string match *~* $net]} {
+    if {[lsearch $pairs [lindex [split $net ~] 0]] < 0 && $net ni {VB INP INN}} {
         add_point $ch $band $net -$x_lane_pr
         add_point $ch $band $net $x_lane_pr
     }
