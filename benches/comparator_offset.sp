@@ -7,7 +7,7 @@
 
 .param vcm_in = 0.6
 .param vd     = 0
-.param period = 5n
+.param period = 6n
 
 * ------------------------------------------------------------------ supply
 vdd       vdd_source 0 {vdd}
@@ -32,11 +32,12 @@ cinp      inp 0 0.5p
 cinn      inn 0 0.5p
 
 * ------------------------------------------------------------------ clocks through kit inverters
-* EN_PRA drops for 0.5 ns to equalize the preamp, EN_LTC fires 3 ns into each period
+* EN_PRA drops for 0.5 ns to equalize the preamp, and EN_LTC is high from 3 ns
+* to 5.7 ns, which leaves a small input time to regenerate at ss_cold
 vpra      pra_source 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 0.5n {period})
 rpra      pra_source pra_in 100
 xpra      pra_in 0 0 vdd vdd en_pra sky130_fd_sc_hd__inv_1
-vltc      ltc_source 0 pulse({vdd} 0 3.0n 0.1n 0.1n 1.6n {period})
+vltc      ltc_source 0 pulse({vdd} 0 3.0n 0.1n 0.1n 2.6n {period})
 rltc      ltc_source ltc_in 100
 xltc      ltc_in 0 0 vdd vdd en_ltc sky130_fd_sc_hd__inv_1
 
@@ -57,9 +58,9 @@ while trials < 16
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
-  tran 5p 15n 0 20p
-  meas tran vp find v(outp) at=14.5n
-  meas tran vn find v(outn) at=14.5n
+  tran 5p 18n 0 20p
+  meas tran vp find v(outp) at=17.6n
+  meas tran vn find v(outn) at=17.6n
   if abs(vp - vn) < 0.5
     echo "undecided trial at vd = $&mid"
   end
