@@ -205,3 +205,86 @@ the steering gates at VCM the steering PMOS has at most 0.72 V of Vsg at
 1.62 V. At tt the same device carries about 1 nA at 0.65 V of Vsg in a DC
 sweep (scratch deck, not kept), so at ss_cold and -40 C it is nearly off. The CMP_N step (0.58 mV) breaks the 0.35
 mV budget. The cascode bias of 1.10 was the first attempt at a fix.
+
+2. Driver, common-mode reference and switches at the corners
+============================================================
+
+The figures in this section come from scratch decks run with ``signoff sim``
+on the schematic at reltol 1e-4 (cell charges and leakage at 1e-5), built
+from the project's leaf cells with the kit's devices. The scratch decks are
+not kept in the project. Charges are per pulse into a 0.5 pF output held at
+VCM through 1 kOhm, taken over 40 ns after the pulse less the 40 ns before.
+
+2.1 Tails of the source-switched coarse cells
+---------------------------------------------
+
+In ota1_step at ss_cold, Vg1 came within 5 mV of zero 15 ns into the
+full-scale step and then moved 22 mV away over the next 20 ns, after the
+level-0 pulses had ended and the amplitude had stepped down. The charge
+left on the source node of a source-switched cell keeps flowing into the
+output once the switch opens (note 1.11). The coarse cells of both drivers
+are now switched at the drain, so the current devices stay on, their drains
+sit at the rail between pulses, and the drain capacitance dumps its charge
+within the pulse. The source charge of level 0 grew by about a third, and the
+sources were resized to match the sinks (2.2).
+
+2.2 Sources and sinks unbalanced, fine PMOS sources dead at ss_cold
+-------------------------------------------------------------------
+
+Cell charges of the landed pulse_driver4 at tt, ss_cold and ff_hot showed
+level-0 sources delivering 49 to 63% more charge than the sinks (69.7 fC
+against 46.9 fC at tt), which the CMFB can only balance by lifting the sink
+bias, and the steered PMOS sources of levels 2 and 3 delivering no charge at
+ss_cold (0.008 fC against 0.80 fC at tt), where the kit's PMOS threshold is
+about 1 V and the steering gate at VCM leaves less than 0.72 V of Vsg. The
+fine cells (levels 2 and 3 of the first driver, level 1 of the second) are
+now sink-only, with the level-2 sink doubled, and each fine pulse sinks from
+one output. With the drain-switched coarse cells and the replica reference
+(2.3), the cell charges are:
+
+======= ============ ============ ============ ==========
+Corner  level 0 src  level 0 snk  level 1 src  level 1 snk
+======= ============ ============ ============ ==========
+tt      56.6 fC      63.0 fC      7.26 fC      7.78 fC
+ss_cold 65.3 fC      80.2 fC      8.53 fC      8.80 fC
+ff_hot  55.5 fC      58.0 fC      7.07 fC      7.25 fC
+======= ============ ============ ============ ==========
+
+These were taken with the level-0 source at W = 3.0 um, which was then
+widened to 3.3 um to centre the ratio. The fine charges are 1.5 to 1.7 fC
+(level 2) and 0.15 to 0.23 fC (level 3).
+
+2.3 Common-mode reference that did not track the sinks
+------------------------------------------------------
+
+VREF_CM was the gate of the bench current's long-channel (L = 1 um) NMOS
+diode, while the sinks are short-channel devices, so the sink bias that
+balances the sources moved differently from VREF_CM across the corners, and
+the CMFB, whose static error equals that shift, settled 70 to 80 mV high at
+ff_hot (note 1.16). VREF_CM is now a replica: one level-0 source finger at
+VBP into a diode of the level-0 sink's geometry over seven. With the landed
+reference the level-0 source-to-sink charge ratio ran from 1.49 to 1.63 over
+the corners; with the replica and the drain-switched cells it stays within
+0.81 to 0.96 before the final resize.
+
+2.4 Off-state leakage of the drain switches at ff_hot
+-----------------------------------------------------
+
+The first drain-switched cells used L = 0.15 um switches. At ff_hot the idle
+pulse_driver4 then pushed 262 nA into each output (OP of the idle driver
+with both outputs held at 0.9 V), because each PMOS switch holds the full
+VDD - Vo across it with no series device to take it. cm_step read 98.8 mV at
+ff_hot and Vg1 drifted 30 mV in the 85 ns after DONE. With L = 0.5 um
+switches the leakage is 0.04 nA, and the same run reads 0.002 nA at tt.
+
+2.5 Transmission gates off at mid-rail at ss_cold
+-------------------------------------------------
+
+A kit transmission gate (NMOS 4/0.15, PMOS 12/0.15) read 197 kOhm passing
+0.9 V at ss_cold (1.7 kOhm at tt, 0.41 kOhm at ff_hot), because the NMOS and
+PMOS thresholds together exceed 1.62 V at -40 C. The input sampling
+switches, the DAC switches, the output reset to VCM, the second integrator's
+sampling of Vo1 and the CMFB's switches all work near mid-rail. They now use
+tgate_lvt (LVT NMOS 4/0.15, LVT PMOS 12/0.35), which reads 2.0 kOhm at 0.9 V,
+0.47 kOhm at 0.6 V and 0.64 kOhm at 1.2 V at ss_cold, and the CMFB's
+switches are LVT too. The Vg-side switches at 0.6 V stay on kit devices.
