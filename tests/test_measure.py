@@ -195,6 +195,13 @@ def test_offset_from_ci_charge_reads_trip_point(trip_point):
     assert abs(naive - trip_point) > 0.5 * abs(trip_point)
 
 
+@pytest.mark.parametrize("trip_point", [5e-3, -3e-3])
+def test_offset_from_three_integrations(trip_point):
+    vci = synthetic_offset_record(trip_point, [1, -1, 1])
+    offset = measure.offset_from_ci_charge(vci[0], vci[2], integrations=2)
+    assert offset == pytest.approx(trip_point, rel=1e-9)
+
+
 def test_offset_rejects_missing_done():
     with pytest.raises(RecordError):
         measure.offset_from_ci_charge(0.0, float("nan"))

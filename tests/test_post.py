@@ -190,6 +190,21 @@ def test_offset_figure_from_slice(tmp_path, trip_point):
     assert figures["offset_mv"] == pytest.approx(trip_point * 1e3, rel=1e-3)
 
 
+@pytest.mark.parametrize("trip_point", [4e-3, -6e-3])
+def test_offset_figure_from_three_integrations(tmp_path, trip_point):
+    path = tmp_path / "record.txt"
+    write_slice(path, [50.0] * 3, [0.0] * 3, trip_point=trip_point, bits=[1, -1, 1])
+    figures = post.offset_figures(read_wrdata(path), RESET, 3, VDD)
+    assert figures["offset_mv"] == pytest.approx(trip_point * 1e3, rel=1e-3)
+
+
+def test_offset_of_three_needs_the_third_done(tmp_path):
+    path = tmp_path / "record.txt"
+    write_slice(path, [50.0] * 3, [0.0] * 3, trip_point=4e-3, bits=[1, -1, 1], skip=3)
+    with pytest.raises(RecordError):
+        post.offset_figures(read_wrdata(path), RESET, 3, VDD)
+
+
 def test_offset_needs_first_and_last_done(tmp_path):
     path = tmp_path / "record.txt"
     write_slice(path, [50.0] * 5, [0.0] * 5, skip=5)
