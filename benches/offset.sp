@@ -1,15 +1,19 @@
-* offset: first integrator, five integrations at VIN = 0 with bits +1 -1 +1 -1 +1
+* offset: first integrator, three integrations at VIN = 0 with bits +1 -1 +1
 .param en_time = 10n
 .param reset_cycles = 2
-.include $ROOT/benches/slice_fixture.sp
+.include $ROOT/benches/sampling_fixture.sp
+* At 1e-3 a sample's offset moved by up to 1.8 mV, as much as the row's margin.
+.option reltol=1e-4
 
 * ------------------------------------------------------------------ input and bits
-vin_p     vin_p 0 pwl(0 {vcm} 440.0n {vcm} 440.2n {vcm} 690.0n {vcm} 690.2n {vcm} 940.0n {vcm} 940.2n {vcm} 1190.0n {vcm} 1190.2n {vcm} 1440.0n {vcm} 1440.2n {vcm})
-vin_n     vin_n 0 pwl(0 {vcm} 440.0n {vcm} 440.2n {vcm} 690.0n {vcm} 690.2n {vcm} 940.0n {vcm} 940.2n {vcm} 1190.0n {vcm} 1190.2n {vcm} 1440.0n {vcm} 1440.2n {vcm})
-vy        y_source 0 pwl(0 {vdd} 560.0n {vdd} 560.2n {vdd} 810.0n {vdd} 810.2n {0} 1060.0n {0} 1060.2n {vdd} 1310.0n {vdd} 1310.2n {0} 1560.0n {0} 1560.2n {vdd})
-vyb       yb_source 0 pwl(0 0 560.0n {0} 560.2n {0} 810.0n {0} 810.2n {vdd} 1060.0n {vdd} 1060.2n {0} 1310.0n {0} 1310.2n {vdd} 1560.0n {vdd} 1560.2n {0})
+* the offset is read from Ci1 between the first DONE and the DONE two cycles
+* later, across one +1 and one -1 DAC integration
+vin_p     vin_p 0 {vcm}
+vin_n     vin_n 0 {vcm}
+vy        y_source 0 pwl(0 {vdd} 810.0n {vdd} 810.2n {0} 1060.0n {0} 1060.2n {vdd})
+vyb       yb_source 0 pwl(0 0 810.0n {0} 810.2n {vdd} 1060.0n {vdd} 1060.2n {0})
 
-.tran 0.1n 1760n 0 2n
+.tran 0.1n 1260n 0 2n
 .control
 set num_threads=1
 set wr_singlescale
