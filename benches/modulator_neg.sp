@@ -3,6 +3,8 @@
 .param reset_cycles = 2
 .param vin_diff = -0.3
 .include $ROOT/benches/core_fixture.sp
+* recon_error_mv at ss_cold moved 2.7 mV, over a tenth of its 6 mV limit, from 3e-4 to 1e-4.
+.option reltol=1e-4
 vin_p     vin_p 0 {vcm + vin_diff/2}
 vin_n     vin_n 0 {vcm - vin_diff/2}
 

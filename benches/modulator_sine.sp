@@ -4,6 +4,8 @@
 .param vin_peak = 0.42
 .param fin = 15.625k
 .include $ROOT/benches/core_fixture.sp
+* Set as modulator_dc, whose figures at ss_cold moved up to 10 mV between 1e-3 and 1e-4.
+.option reltol=1e-4
 vin_p     vin_p 0 sin({vcm} {vin_peak/2} {fin} 0 0 0)
 vin_n     vin_n 0 sin({vcm} {-vin_peak/2} {fin} 0 0 0)
 

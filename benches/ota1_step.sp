@@ -2,6 +2,8 @@
 .param en_time = 10n
 .param reset_cycles = 2
 .include $ROOT/benches/slice_fixture.sp
+* The ss_cold residual moved from 0.12 to 1.16 mV between reltol 1e-4 and 1e-5.
+.option reltol=1e-5
 
 * ------------------------------------------------------------------ input and bits
 vin_p     vin_p 0 pwl(0 {vcm} 440.0n {vcm} 440.2n {vcm+0.3} 690.0n {vcm+0.3} 690.2n {vcm-0.3} 940.0n {vcm-0.3} 940.2n {vcm+0.1} 1190.0n {vcm+0.1} 1190.2n {vcm+0.25} 1440.0n {vcm+0.25} 1440.2n {vcm-0.29})

@@ -2,6 +2,8 @@
 .param en_time = 3u
 .param reset_cycles = 14
 .include $ROOT/benches/core_fixture.sp
+* The common-mode windows are 50 to 100 mV wide, far above the default's error.
+.option reltol=1e-3
 vin_p     vin_p 0 {vcm}
 vin_n     vin_n 0 {vcm}
 
