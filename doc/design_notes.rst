@@ -83,6 +83,12 @@ signoff sim run at tt. With KLU selected afterwards (1.5), the same deck reads
 which points to final decisions taken near the comparator's resolution while
 Vg1 still moves.
 
+The figures of this note were taken at reltol 1e-3. In the converged runs
+of section 2 the tt residual of the same deck reads 0.457 mV at 1e-4 and
+0.486 mV at 1e-5, within the 0.6 mV row, so the 3.6 mV and the move with
+the solver were numerical. The first fault (the preamp held equalized) was
+fixed before the study and was not rerun.
+
 1.8 Second integrator read 35 mV away from its replay
 -----------------------------------------------------
 
@@ -142,6 +148,20 @@ All figures are from signoff sim runs of the schematic. The coarse cells need
 a redesign that keeps the drain switching and rescales level 0 for its extra
 charge.
 
+The figures of this note were taken at reltol 1e-3. Converged (section 2),
+the tt residual of the landed cells is 0.49 mV, against the 1.6 and 3.5 mV
+compared here, so the choice between source and drain switching rested on
+numerical figures. The ss_cold failure is real: both converged runs miss
+DONE in two of five steps, with Vg1 left 22 to 47 mV from zero through the
+end of the full-scale negative step. The modulator figures at ss_cold move
+too (modulator_dc 11.8 mV at 1e-3 and 1.95 mV at 1e-4, modulator_neg 2.55
+and 9.59 mV), and the second integrator still departs from its replay by
+145 to 249 mV. The drift of Vg1 after DONE at tt is not numerical. From
+DONE to 1 ns before the end of Phi2 it moves by +7.3, -2.5, -5.8, -2.8 and
+-4.2 mV over the five steps at 1e-5 and by +5.7, -5.5, -3.2, -6.5 and -5.5
+mV at 1e-3, more than the 1 to 2 mV given above. Whether the tails cause
+the missed DONE at ss_cold is not settled.
+
 1.12 Faster preamp and a smaller level 0 tried and not kept
 -----------------------------------------------------------
 
@@ -149,6 +169,11 @@ With the drain switches in place, a run with the preamp bias raised from 8.5
 to 21 uA and the level-0 cell halved ended steps early with residuals of 7 mV
 at tt, 28 mV at ss_cold and 22 mV at ff_hot (ota1_step, schematic). Both
 changes were taken back.
+
+The figures of this note were taken at reltol 1e-3 and were not rerun,
+because the changed cells are not in the landing. They are of the kind
+that section 2 found numerical (the landed tt residual fell from 3.6 to
+0.49 mV when converged), so the two changes are not ruled out by them.
 
 1.13 Second integrator lost at ss_cold
 --------------------------------------
@@ -163,6 +188,11 @@ slow at ss_cold is not found yet. The finest_step bench shows that at ss_cold th
 sources deliver no charge (the steering gates at VCM leave them too little
 Vsg at 1.62 V and -40 C), so each finest pulse comes from the sinks alone,
 and the second OTA's steered cells are built the same way.
+
+The figures above were taken at reltol 1e-3. The converged runs at 1e-4
+(section 2) confirm the failure: v2_track_mv is 145 mV at +150 mV and
+249 mV at -300 mV, DONE2 is missed in 2 and 5 of 16 phases (latest 124 and
+105 ns), and DONE1 in 2 and 6. The cause is in the circuit, not numerical.
 
 1.14 Bench lines that could not work
 ------------------------------------
@@ -205,3 +235,233 @@ the steering gates at VCM the steering PMOS has at most 0.72 V of Vsg at
 1.62 V. At tt the same device carries about 1 nA at 0.65 V of Vsg in a DC
 sweep (scratch deck, not kept), so at ss_cold and -40 C it is nearly off. The CMP_N step (0.58 mV) breaks the 0.35
 mV budget. The cascode bias of 1.10 was the first attempt at a fix.
+
+The figures of this note were taken at reltol 1e-3. Converged at 1e-4 and
+1e-5 (section 2.3), the finest PMOS sources at ss_cold still deliver no
+charge, which is a circuit fact, but the sinks carry 0.22 fC for both
+pulse signs, and the finest step is 0.28 to 0.30 mV, within the 0.35 mV
+budget. The 0.41 fC CMP_N pulse and the 0.58 mV step were numerical. At
+ff_hot the converged step (0.387 mV) still misses the budget.
+
+2. Convergence
+==============
+
+ngspice's default relative tolerance (reltol 1e-3) allows about 0.6 mV of
+error on a node near 0.6 V, which is the size of the 0.6 mV residual limit.
+A figure is taken as converged when it moves by less than a tenth of its
+margin to its limit as reltol is made ten times tighter. Every figure below
+is from ``signoff sim`` of the schematic at the circuits of the landing that
+this section follows, one bench at one corner per run, with reltol set
+through the ``options`` key of the [spice] table in a scratch copy of the
+sign-off configuration. Each run's deck carries the option on its
+``.option seed=... reltol=...`` line (ngspice does not echo it in the log),
+and the analysis time rises with every step of the tolerance. Five runs
+shared the 8-core machine, one thread each. Figures at 1e-3 marked (s) are
+from the sign-off run in the Results section of the Dolstep overview, with
+eight runs sharing the machine, so their analysis times are 30 to 60%
+longer than those of the study (ota1_step at tt read 224 s there and 136 s
+here, with the same figures).
+
+2.1 Choice of tolerance
+-----------------------
+
+Each deck carries its own ``.option reltol`` line. The value is the loosest
+at which every figure with a limit stays within 10% of that limit of its
+value in the tightest run. vntol and abstol were left at their
+defaults (1 uV and 1 pA), which no run varied. KLU stays selected in
+the benches' sources (it does not support .noise, which no deck runs yet).
+
+The tolerances chosen are given in the following table.
+
+======================  ========  ============================================================
+Deck                    reltol    Reason
+======================  ========  ============================================================
+ota1_step               1e-5      residual at ss_cold 0.12 mV at 1e-4 and 1.16 mV at 1e-5
+finest_step             1e-5      smallest step at tt moved 0.012 mV from 1e-4 to 1e-5
+offset                  1e-4      a sample moved by up to 1.8 mV at 1e-3, the row's margin
+cm_step                 3e-4      1e-3 read 4.3 mV off at tt, near the 5 mV bound, at tt alone
+modulator_dc            1e-4      v2_track_mv at ss_cold moved 4.3 mV from 3e-4 to 1e-4
+modulator_neg           1e-4      recon_error_mv at ss_cold moved 2.7 mV from 3e-4 to 1e-4
+modulator_sine          1e-4      not run converged, set as modulator_dc
+wakeup                  1e-3      not run in the study; its windows are 50 to 100 mV wide
+======================  ========  ============================================================
+
+2.2 First-integrator step
+-------------------------
+
+The ota1_step figures at each tolerance are given in the following table.
+done_ns is 125 where a step ends without DONE.
+
+=========  ========  =======  ===========  ===========  ==========  ===========
+Corner     reltol    done_ns  residual_mv  missed_done  vg_cm (V)   Analysis (s)
+=========  ========  =======  ===========  ===========  ==========  ===========
+tt         1e-3      50.76    3.610        0            0.6266      136
+tt         1e-4      59.74    0.457        0            0.6314      365
+tt         1e-5      55.43    0.486        0            0.6305      827
+ss_cold    1e-3      116.5    11.09        0            0.6160      159
+ss_cold    1e-4      125      0.122        2            0.6145      551
+ss_cold    1e-5      125      1.159        2            0.6162      1196
+ff_hot     1e-5      39.98    0.199        0            0.6408      1083 
+=========  ========  =======  ===========  ===========  ==========  ===========
+
+At tt the residual is converged at 1e-4 within 0.03 mV of 1e-5 and meets
+the 0.6 mV row, while done_ns is not: the DONE time of a single step moves
+by up to 20 ns between 1e-4 and 1e-5 (49.8 and 29.3 ns in the third step),
+because one comparator decision more or less adds a whole pulse and wait.
+Only its maximum over the five steps happens to agree within 4.3 ns.
+
+At ss_cold both tight runs miss DONE in the full-scale negative step (the
+second) and in the last step (-0.58 V). In the second step Vg1 stays 22 to
+47 mV from zero from 60 ns to the end of Phi2 (25.2 mV at 1e-4 and 22.9 mV
+at 1e-5 at its end), and in the last 3 to 7 mV. This is a circuit failure,
+not a numerical one. At 1e-3 the same steps ended with DONE and an 11 mV
+residual, so the 1e-3 run hid the missed DONE and overstated the residual.
+
+2.3 Finest step
+---------------
+
+The finest_step figures are given in the following table, with the charge
+of the CMP_P and CMP_N pulses at mid-scale split into its sink and source
+parts (fC, against the 10 ns before the pulse).
+
+=========  ======  ========  ========  ==========  ==============  ==============  ===========
+Corner     reltol  min (mV)  max (mV)  spread (%)  CMP_P sink/src  CMP_N sink/src  Analysis (s)
+=========  ======  ========  ========  ==========  ==============  ==============  ===========
+tt         1e-3    0.246     0.279     6.33        0.162 / 0.044   0.151 / 0.042   13
+tt         1e-4    0.315     0.338     5.85        0.186 / 0.061   0.188 / 0.062   14
+tt         1e-5    0.326     0.347     5.79        0.193 / 0.063   0.193 / 0.064   15
+ss_cold    1e-3    0.288     0.578     7.55        see 1.17        see 1.17        16
+ss_cold    1e-4    0.279     0.303     7.54        0.221 / 0.000   0.222 / 0.000   19
+ss_cold    1e-5    0.282     0.304     7.49        0.223 / 0.000   0.223 / 0.000   18
+ff_hot     1e-3    0.276 s   0.382 s   4.82 s                                      32 s
+ff_hot     1e-5    0.368     0.387     5.03        0.148 / 0.140   0.148 / 0.140   17
+=========  ======  ========  ========  ==========  ==============  ==============  ===========
+
+Converged, the finest step meets its 0.35 mV budget at tt (0.347 mV, close
+to it) and at ss_cold (0.304 mV), and misses it at ff_hot (0.387 mV). The
+0.578 mV at ss_cold came from the CMP_N sink pulse at Vo1 = -0.38 V, whose
+charge read 0.43 fC at 1e-3 and 0.22 fC at 1e-4.
+
+2.4 Offset
+----------
+
+Two mismatch samples (seeds 1 and 2, ``--samples 2``, the least that
+``signoff sim`` runs) of the offset bench as landed (five integrations,
+whole second integrator as load) give the figures in the following table.
+
+========  ===============  ===============  ===================
+reltol    seed 1 (mV)      seed 2 (mV)      Analysis (s)
+========  ===============  ===============  ===================
+1e-3      -3.844           8.470            137, 120
+1e-4      -1.987           7.233            382, 403
+1e-5      -2.013           7.479            899, 784
+========  ===============  ===============  ===================
+
+The input_offset row judges three sigma of 30 samples, 22.3 mV against
+24 mV at 1e-3, so a 1.8 mV error of one sample is as large as the margin.
+The 30-sample figure was not rerun converged.
+
+2.5 Modulator and common-mode benches
+-------------------------------------
+
+The whole-core DC runs are given in the following table. Figures at 1e-3
+at ss_cold are the sign-off run's (s), which printed no DONE counts.
+
+==============  =======  ======  ==============  ===========  ============  ===============  ===========  ===========
+Bench           Corner   reltol  recon_error_mv  v2_track_mv  missed_done1  latest_done1_ns  loop_errors  Analysis (s)
+==============  =======  ======  ==============  ===========  ============  ===============  ===========  ===========
+modulator_dc    tt       1e-3    2.09 s          11.8 s                                      0 s          813 s
+modulator_dc    tt       3e-4    1.046           5.18         0             61.1             0            818
+modulator_dc    ss_cold  1e-3    11.8 s          167 s        2 s           104 s            0 s          1235 s
+modulator_dc    ss_cold  3e-4    1.468           149.2        4             110.4            0            1901
+modulator_dc    ss_cold  1e-4    1.951           144.9        2             113.3            0            2154
+modulator_neg   ss_cold  1e-3    2.55 s          294 s        6                              0 s          1391 s
+modulator_neg   ss_cold  3e-4    12.25           246.8        6             93.8             0            1948
+modulator_neg   ss_cold  1e-4    9.588           248.7        6             93.9             0            2275
+==============  =======  ======  ==============  ===========  ============  ===============  ===========  ===========
+
+power_mw of modulator_dc at tt read 0.201 mW at 1e-3 (s) and 0.200 mW at
+3e-4. In the runs at 1e-4 at ss_cold DONE2 is missed in 2 of 16 phases at
++150 mV (latest 124 ns) and 5 of 16 at -300 mV (latest 105 ns).
+
+The cm_step runs at tt are given in the following table.
+
+=======  ======  ==========  ===========  ===========
+Corner   reltol  cm_kick_mv  cm_error_mv  Analysis (s)
+=======  ======  ==========  ===========  ===========
+tt       1e-3    271         20.2 s       415 s
+tt       3e-4    270.5       13.2         492
+tt       1e-4    270.5       15.93        1178
+=======  ======  ==========  ===========  ===========
+
+modulator_sine was not run at a tighter tolerance, because at 1e-4 it would
+take about 50 minutes alone.
+
+2.6 Slice fixtures
+------------------
+
+In the slice benches the whole second integrator serves only as the first
+integrator's load. benches/sampling_fixture.sp loads the first integrator
+with the second's sampling network alone: its Phi2 sampling tgates on the
+same enables as in integrator2, Cs2 as the same four cap_mim_m3_1 units a
+side, its right-plate switches to VREFN and its Phi1 left-plate switches to
+VCM. The second OTA is left out, because it is idle while Cs2 samples, and
+the right plates return to VREFN in Phi1, where the second OTA holds Vg2.
+The offset bench also runs three integrations in place of five (bits +1 -1
++1), with the offset read from Ci1 between the first DONE and the DONE two
+cycles later, across one +1 and one -1 integration.
+
+The checks at reltol 1e-4 are given in the following table, against the
+landed benches at the same tolerance.
+
+=============================  ===========  ===================  ===================  ===========
+Run                            Corner       Full slice           Sampling network     Analysis (s)
+=============================  ===========  ===================  ===================  ===========
+offset, seed 1 / seed 2 (mV)   tt           -1.987 / 7.233       -2.021 / 7.195       392 / 97
+ota1_step residual_mv          tt           0.457                0.475                365 / 123
+ota1_step done_ns              tt           59.74                41.22                365 / 123
+ota1_step residual_mv          ss_cold      0.122 (1.159 1e-5)   1.198                551 / 340
+ota1_step missed_done          ss_cold      2                    2                    551 / 340
+cm_step cm_error_mv            tt           15.93                12.15                1178 / 483
+=============================  ===========  ===================  ===================  ===========
+
+The offset agrees within 0.04 mV at a quarter of the time, so the offset
+bench uses the sampling network. ota1_step's residual agrees, but its
+done_ns differs by 18.5 ns, more than a tenth of its 110 ns limit. done_ns
+scatters by as much between tolerances on the full slice, yet the check
+does not clear it, so ota1_step and cm_step keep the full slice
+(benches/slice_fixture.sp). The difference is not analysed. Note that the
+sampling network also leaves out the second OTA's gate load on the shared
+bias lines.
+
+2.7 Run time
+------------
+
+The analysis time of each bench at its chosen tolerance is given in seconds
+in the following table (study runs, five at once). Values marked e are
+estimated from the ratio of the same bench's times at other tolerances.
+
+=================  =======  ==========  ==========  ==========  ==========  ===========
+Bench              reltol   tt          ss_cold     ff_hot      Total       Longest run
+=================  =======  ==========  ==========  ==========  ==========  ===========
+ota1_step          1e-5     827         1196        1083        3106        1196
+offset (30 runs)   1e-4     97 each                             2910 e      104
+finest_step        1e-5     15          18          17          50          18
+cm_step            3e-4     492         725 e       450 e       1667 e      725 e
+modulator_dc       1e-4     1418 e      2154        1620 e      5192 e      2154
+modulator_neg      1e-4     1106 e      2275        1374 e      4755 e      2275
+modulator_sine     1e-4     2880 e                              2880 e      2880 e
+wakeup             1e-3     248 s       355 s       268 s       871 s       355 s
+=================  =======  ==========  ==========  ==========  ==========  ===========
+
+The estimates take the ratio of the same deck's times at 1e-3 and 1e-4 at
+ss_cold (1.74 for modulator_dc, 1.64 for modulator_neg) and the ratio of
+the sign-off run's times to the study's (1.65) for modulator_sine. The
+total is about 21,400 s of analysis, against about 17,900 s in the sign-off
+run at 1e-3, with modulator_sine at 1e-4 the longest single run, about
+48 minutes alone. On 8 cores the other runs take about 45 minutes at the
+sign-off run's sharing, and modulator_sine ends after about 65 minutes, so
+``.ci/run`` is expected to take 65 to 70 minutes. This is an estimate, and
+no whole ``signoff run`` was made at these tolerances. Each bench's
+``minutes`` in the sign-off configuration covers its slowest corner at the
+sign-off run's sharing with some margin.
