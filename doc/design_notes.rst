@@ -380,6 +380,9 @@ modulator_neg   ss_cold  3e-4    12.25           246.8        6             93.8
 modulator_neg   ss_cold  1e-4    9.588           248.7        6             93.9             0            2275
 ==============  =======  ======  ==============  ===========  ============  ===============  ===========  ===========
 
+No run tighter than 1e-4 was made of the modulator decks, and none tighter
+than 1e-5 of ota1_step, so their tightest figures are not shown converged.
+
 power_mw of modulator_dc at tt read 0.201 mW at 1e-3 (s) and 0.200 mW at
 3e-4. In the runs at 1e-4 at ss_cold DONE2 is missed in 2 of 16 phases at
 +150 mV (latest 124 ns) and 5 of 16 at -300 mV (latest 105 ns).
