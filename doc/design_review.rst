@@ -77,8 +77,8 @@ fine cells, and a replica of the level-0 source and sink for VREF_CM
 specification alone, by reading and hand calculation with no simulation, and
 gave the following cases. The switches of the coarse cells were lengthened to
 0.5 um and the mid-rail transmission gates were given LVT devices after this
-review, for the leakage and ss_cold reasons in the design notes (2.3 and
-2.4).
+review, for the leakage and ss_cold reasons in the design notes (3.4 and
+3.5).
 
 ==== ========= ============================================ ============================================== ============================================
 Case Severity  Failing case                                 Fix or reason for none                         Covered by
