@@ -64,5 +64,19 @@ sine: deps netlists
 signoff: deps netlists
 	signoff run $(CONFIG)
 
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS    := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSS_BENCHES ?= finest_step ota1_step cm_step
+
+crossings: deps netlists
+	@for corner in $(CROSSINGS); do \
+	    signoff sim crossings/comparator_crossings.toml comparator_offset --corner $$corner \
+	        --out build/crossings/comparator_offset_$$corner | tee build/crossings_comparator_offset_$$corner.log; \
+	    for bench in $(CROSS_BENCHES); do \
+	        signoff sim crossings/crossings.toml $$bench --corner $$corner \
+	            --out build/crossings/$${bench}_$$corner | tee build/crossings_$${bench}_$$corner.log; \
+	    done; \
+	done
+
 clean:
 	rm -rf build spec

@@ -551,3 +551,42 @@ sampling of Vo1 and the CMFB's switches all work near mid-rail. They now use
 tgate_lvt (LVT NMOS 4/0.15, LVT PMOS 12/0.35), which reads 2.0 kOhm at 0.9 V,
 0.47 kOhm at 0.6 V and 0.64 kOhm at 1.2 V at ss_cold, and the CMFB's
 switches are LVT too. The Vg-side switches at 0.6 V stay on kit devices.
+
+3.6 Residual at ff_hot with the extracted comparator (open)
+-----------------------------------------------------------
+
+In the last ``signoff run`` (schematic with the drawn comparator extracted,
+ota1_step at reltol 1e-5) ota1_step read a 0.98 mV residual at ff_hot, against
+0.17 mV with the schematic comparator at reltol 1e-4. Vg1 no longer drifts
+after DONE (the leakage of 3.4 is gone), and the output common mode stays at
+0.87 to 0.89 V, but in the finest staircase of the second step Vg1 moves by
++0.64, -0.70, +0.88, -0.33 and -0.36 mV between 0.4 and 1.3 mV above zero,
+so decisions are taken about 1 mV from zero with the ready wait of about
+1 ns per comparison that the delay line gives at ff_hot. The extraction adds
+274 fF of wiring, part of it on the preamp outputs, so a preamp that has not
+settled within the wait is suspected. Not confirmed by a run yet. At tt and
+ss_cold the same deck did not finish within its 45 minutes, with eight runs
+and three crossing runs sharing the 8 cores.
+
+3.7 Second output common mode low at wake-up (open)
+---------------------------------------------------
+
+The wakeup run of the same ``signoff run`` read vo2_cm_v = 0.784 V at tt and
+0.800 V at ff_hot (0.836 V at ss_cold), against the 0.8 V lower bound of
+wake_cm_second, which the landed circuits met (0.838 V at tt). In
+pulse_driver2 the level-1 cell now sinks from one output only, and the cell
+charge runs at reltol 1e-5 put the level-0 sink 12% above its source at tt
+(12.1 fC against 10.8 fC) with the final sizes, so both pull the second
+output common mode down. A level-0 sink of W = 1.0 um was being tried.
+
+3.8 Run time of the converged benches
+-------------------------------------
+
+The last ``.ci/run`` (clean clone, empty HOME) started at 15:32 and had not
+ended at 17:05, with modulator_sine at reltol 1e-4 still running after 75
+minutes and the fault reruns still to come. ota1_step at tt and ss_cold
+(45 minute limit) and modulator_dc at ss_cold (70 minutes) were stopped by
+their limits, so loop_decisions_dc has no figure at ss_cold. The machine was
+shared with three crossing runs at the lowest priority and, for the first
+half hour, with study runs. The bench limits and the tolerances of the
+modulator decks need to be revisited together.

@@ -9,10 +9,11 @@ injects a current pulse toward zero, lowers the pulse amplitude after every
 zero crossing, and raises DONE after the crossing at the finest step. The
 first OTA has four amplitude steps and the second has two.
 
-The core (`dolstep_core`) is built on transistors at schematic level. The
-real-number model, the power-down sequencer, the drawn comparator and pulse
-driver, and the planted faults are not built yet, and nothing here is signed
-off.
+The core (`dolstep_core`) is built on transistors. The first OTA's
+comparator is drawn in Magic and every bench simulates its capacitance-only
+extraction; the other blocks, pulse_driver4 among them, are schematics. The
+real-number model, the power-down sequencer and the datasheet are not built
+yet, and nothing here is signed off.
 
 ## 1. Block diagram
 
@@ -40,6 +41,40 @@ current cells, and a switched-capacitor CMFB. The quantizer strobes on DONE2,
 or on STROBE when DONE2 has not come, and the first OTA's controller starts
 from PH2D.
 
+### 1.1 Pulse drivers and common mode
+
+A comparator decision fires a one-shot whose width comes from a ramp
+capacitor charged by a PMOS mirror of IBIAS, so the charge of a pulse tracks
+the bias currents across corners. The amplitude code selects one current cell.
+
+| Cell | Kind | Charge per pulse (tt) | Vg1 step |
+|---|---|---|---|
+| pulse_driver4 level 0 | drain-switched source and sink | about 120 fC | about 160 mV |
+| pulse_driver4 level 1 | drain-switched source and sink | about 15 fC | about 20 mV |
+| pulse_driver4 level 2 | steered sink only | about 1.6 fC | about 2.1 mV |
+| pulse_driver4 level 3 | steered sink only, 1 in 9 | about 0.17 fC | 0.18 to 0.32 mV |
+| pulse_driver2 level 0 | drain-switched source and sink | about 23 fC | |
+| pulse_driver2 level 1 | steered sink only | about 2 fC | |
+
+In a coarse cell the PMOS source (gate at VBP) and the NMOS sink (gate at
+VBN_CM) stay on, and L = 0.5 um switches at their drains connect them to the
+outputs, so no charge is left behind to trickle out after the pulse. A P
+pulse sources into OUTN and sinks from OUTP. The fine cells steer a long
+NMOS sink between one output and a dump node at VCM, with the steering gates
+between VSS and VCM, so a fine pulse removes charge from one output only.
+
+The CMFB's sense capacitors set VBN_CM at VREF_CM plus the output
+common-mode error. VREF_CM is a replica of one level-0 source finger at VBP
+driving a diode of the sink's geometry, so the sink bias that balances the
+sources follows process, supply and temperature, and the coarse source and
+sink charges are sized to match within about 10% at every corner.
+
+Switches that pass signals near mid-rail (input sampling, DAC, output reset
+to VCM, the second integrator's sampling of Vo1, the CMFB) are tgate_lvt
+cells with LVT devices, because the kit's standard NMOS and PMOS thresholds
+add up to more than 1.62 V at -40 C. The Vg-side switches at 0.6 V use
+standard devices.
+
 ## 2. Ports
 
 The ports of `dolstep_core` are given in the following table.
@@ -60,65 +95,76 @@ with reset held for more than two cycles after EN_BIAS.
 
 ## 3. Results
 
-All figures below come from `signoff run signoff/dolstep.toml` of this
-landing, on the schematic with junction areas and estimated wire loads on the
-integrator nets. No figure comes from a layout or from the model, neither of
-which exists yet. A row that misses at any corner is on the pending list.
+The figures below come from the last `.ci/run` of this landing (clean clone,
+`signoff run signoff/dolstep.toml`), on the schematic with junction areas and
+estimated wire loads, with the first OTA's comparator drawn and simulated from
+its capacitance-only extraction in every bench. pulse_driver4 is not drawn, so
+no figure comes from a fully extracted core, and none from a model. That run
+had not ended when this was written: the benches marked "time-out" were
+stopped by their limits, and modulator_sine had not finished. Each deck
+carries its own reltol (design notes 2.1).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ota1_done_time | ≤ 110 | ns | 50.8 | 116.5 | 48.5 | missed at ss_cold |
-| ota1_residual | ≤ 0.6 | mV | 3.61 | 11.1 | 1.19 | missed |
-| dc_reconstruction | ≤ 6 | mV | 2.09 | 11.8 | 0.081 | missed at ss_cold |
-| main_dc_every_corner | ≤ 6 | mV | 1.85 | 2.55 | 1.96 | met |
-| main_sine_typical | ≤ 6 | mV | 4.25 | | | met |
-| input_offset (3σ of 30 samples) | ±24 | mV | 22.3 | | | met |
-| power | ≤ 0.8 | mW | 0.201 | | | met |
-| power_down_current | ≤ 10 | µA | 0.089 | 0.066 | 8.71 | met |
-| cm_stability | ≤ 50 | mV | 20.2 | 2.34 | 69.8 | missed at ff_hot |
-| ota_control_bench, ota_control_reset | 0 | | 0, 0 | | | met |
-| second_integrator_dc | ≤ 30 | mV | 11.8 | 167 | 16.3 | missed at ss_cold |
-| second_integrator_neg | ≤ 30 | mV | 6.42 | 294 | 11.8 | missed at ss_cold |
-| loop_decisions_dc, loop_decisions_neg | 0 | | 0, 0 | 0, 0 | 0, 0 | met |
-| finest_step_direction | ≥ 0.1 | mV | 0.246 | 0.288 | 0.276 | met |
-| finest_step_size | ≤ 0.35 | mV | 0.279 | 0.578 | 0.382 | missed at ss_cold and ff_hot |
-| finest_step_dumped | ≤ 10 | % | 6.33 | 7.55 | 4.82 | met |
-| wake_cm_first | 0.8 to 1.0 | V | 0.924 | 0.907 | 1.020 | missed at ff_hot |
-| wake_cm_second | 0.8 to 1.0 | V | 0.838 | 0.809 | 0.887 | met |
-| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.609 | 0.610 | 0.692 | missed at ff_hot |
+| ota1_done_time | ≤ 110 | ns | time-out | time-out | 41.4 | open |
+| ota1_residual | ≤ 0.6 | mV | time-out | time-out | 0.98 | missed at ff_hot |
+| dc_reconstruction | ≤ 6 | mV | 0.34 | time-out | 0.06 | open |
+| main_dc_every_corner | ≤ 6 | mV | 0.02 | 1.12 | 0.38 | met |
+| main_sine_typical | ≤ 6 | mV | not finished | | | open |
+| input_offset (3σ of 30 samples) | ±24 | mV | 15.7 | | | met |
+| power | ≤ 0.8 | mW | 0.336 | | | met |
+| power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
+| cm_stability | ≤ 50 | mV | 13.2 | 23.1 | 18.1 | met |
+| second_integrator_dc | ≤ 30 | mV | 4.7 | time-out | 4.8 | open |
+| second_integrator_neg | ≤ 30 | mV | 5.6 | 4.6 | 4.0 | met |
+| loop_decisions_dc | 0 | | 0 | time-out | 0 | missed at ss_cold |
+| loop_decisions_neg | 0 | | 0 | 0 | 0 | met |
+| finest_step_direction | ≥ 0.1 | mV | 0.229 | 0.294 | 0.179 | met |
+| finest_step_size | ≤ 0.35 | mV | 0.245 | 0.317 | 0.191 | met |
+| finest_step_dumped | ≤ 10 | % | 6.5 | 7.6 | 6.4 | met |
+| wake_cm_first | 0.8 to 1.0 | V | 0.878 | 0.870 | 0.906 | met |
+| wake_cm_second | 0.8 to 1.0 | V | 0.784 | 0.836 | 0.800 | missed at tt and ff_hot |
+| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.590 | 0.584 | 0.620 | met |
+| comparator_offset (comparator.toml) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met, extracted |
 
-power_down_current is the VDD current alone. The bench's 10 µA into IBIAS
-keeps flowing in power-down and is not counted in it, while power counts it as
-drawn from the supply.
+The comparator configuration (signoff/comparator.toml) ends in SIGNOFF PASS
+with zero DRC markers, an LVS match and its planted layout fault caught. Its
+area is 1500 µm². The layout is drawn by layout/comparator.tcl and its plot,
+doc/comparator_layout.png, by tools/layout_png.py.
 
-The rows wake_up, model_tracking, peak_sndr and the five sequencer rows are
-not measured, because the sequencer and the model are not built. The project's
-own rows (second_integrator, loop_decisions, finest_step and wake_cm) are
-defined in signoff/dolstep.toml.
+The crossing runs (`make crossings`) gave these figures. ota1_step did not
+finish within 45 minutes at any crossing on the loaded machine, and cm_step
+was not run.
 
-The analysis time that each deck prints (`rusage time`, one thread, with
-eight runs sharing the machine) is given in seconds in the following table.
-The spec check of `signoff run` took 42 to 43 minutes on 8 cores in two
-runs, and `.ci/run` about 46 minutes, above the 30 minutes aimed at. The 30
-offset samples take about 40% of the CPU time, and modulator_sine at tt is the
-longest single run.
-
-| Bench | tt | ss_cold | ff_hot |
+| Bench | ff, 1.62 V, 125 C, passives low | ss, 1.62 V, -40 C, passives low | ff, 1.98 V, 125 C, passives high |
 |---|---|---|---|
-| ota1_step | 224 | 289 | 245 |
-| offset (mean of 30 samples) | 240 | | |
-| cm_step | 415 | 612 | 379 |
-| modulator_dc | 813 | 1235 | 929 |
-| modulator_neg | 676 | 1391 | 840 |
-| modulator_sine | 1640 | | |
-| wakeup | 248 | 355 | 268 |
-| finest_step | 35 | 24 | 32 |
+| comparator_offset | -0.102 mV | -0.046 mV | -0.057 mV |
+| finest_step (min / max) | 0.182 / 0.194 mV | 0.250 / 0.269 mV | 0.216 / 0.231 mV |
+
+The analysis time of each run in the last sign-off run is given in seconds in
+the following table, with eight runs sharing the machine.
+
+| Bench | reltol | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ota1_step | 1e-5 | over 2700 | over 2700 | 1067 |
+| offset (each of 30) | 1e-4 | about 200 | | |
+| cm_step | 3e-4 | 1049 | 1276 | 610 |
+| modulator_dc | 1e-4 | 2938 | over 4200 | 1615 |
+| modulator_neg | 1e-4 | 2670 | 2809 | 1549 |
+| modulator_sine | 1e-4 | over 4500 | | |
+| wakeup | 1e-3 | 329 | 302 | 260 |
+| finest_step | 1e-5 | 15 | 13 | 17 |
+
+The specification aims CI at 30 minutes. At these tolerances the modulator
+decks alone take 45 to 75 minutes, so `.ci/run` cannot meet that aim, and the
+last run did not end within the 75 minutes allowed either (signoff/pending,
+ci_time).
 
 ## 4. Set-up and use
 
 The project needs these tools on PATH: `signoff` (the sign-off command of
 this machine, which judges every row), ngspice 45, xschem, Icarus Verilog and
-Python 3, with the SKY130A kit under `$PDK_ROOT`. Only a last line of
+Python 3 and Magic, with the SKY130A kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -134,7 +180,9 @@ Other targets are given in the following table.
 |---|---|
 | `make netlists` | xschem netlists of the leaf cells and SPICE of the control Verilog, in build/ |
 | `make sim BENCH=ota1_step CORNER=ss_cold` | one bench at one corner |
+| `make layout` | GDS of the drawn cells from layout/*.tcl, in build/layout (also part of `make netlists`) |
 | `make signoff` | `signoff run signoff/dolstep.toml`, every row at every corner |
+| `make crossings` | each block's shortest bench at the three crossing corners of crossings/, outside CI |
 | `.ci/run` | installs, tests and runs the sign-off on every configuration |
 
 ## 5. Open items
