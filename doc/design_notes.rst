@@ -577,7 +577,10 @@ wake_cm_second, which the landed circuits met (0.838 V at tt). In
 pulse_driver2 the level-1 cell now sinks from one output only, and the cell
 charge runs at reltol 1e-5 put the level-0 sink 12% above its source at tt
 (12.1 fC against 10.8 fC) with the final sizes, so both pull the second
-output common mode down. A level-0 sink of W = 1.0 um was being tried.
+output common mode down. A wakeup run with the level-0 sink of pulse_driver2 at W = 1.0 um (signoff sim,
+schematic, reltol 1e-3, not kept) read 0.787 V at tt and 0.823 V at ff_hot, so
+the level-0 balance is not the main cause at tt. The sink-only level-1 cell,
+which fires most often in the second staircase, is the next suspect.
 
 3.8 Run time of the converged benches
 -------------------------------------
