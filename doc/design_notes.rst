@@ -585,9 +585,10 @@ which fires most often in the second staircase, is the next suspect.
 3.8 Run time of the converged benches
 -------------------------------------
 
-The last ``.ci/run`` (clean clone, empty HOME) started at 15:32 and had not
-ended at 17:05, with modulator_sine at reltol 1e-4 still running after 75
-minutes and the fault reruns still to come. ota1_step at tt and ss_cold
+In the last ``.ci/run`` (clean clone, empty HOME) the spec check of
+signoff/dolstep.toml took 6258 s, with modulator_sine at reltol 1e-4 the
+longest run (4700 s of analysis, window_error_mv 0.31), and the fault reruns
+came after it. ota1_step at tt and ss_cold
 (45 minute limit) and modulator_dc at ss_cold (70 minutes) were stopped by
 their limits, so loop_decisions_dc has no figure at ss_cold. The machine was
 shared with three crossing runs at the lowest priority and, for the first

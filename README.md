@@ -100,8 +100,8 @@ The figures below come from the last `.ci/run` of this landing (clean clone,
 estimated wire loads, with the first OTA's comparator drawn and simulated from
 its capacitance-only extraction in every bench. pulse_driver4 is not drawn, so
 no figure comes from a fully extracted core, and none from a model. That run
-had not ended when this was written: the benches marked "time-out" were
-stopped by their limits, and modulator_sine had not finished. Each deck
+took 6258 s for its spec check alone (104 minutes, before the fault
+reruns), and the benches marked "time-out" were stopped by their limits. Each deck
 carries its own reltol (design notes 2.1).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
@@ -110,7 +110,7 @@ carries its own reltol (design notes 2.1).
 | ota1_residual | ≤ 0.6 | mV | time-out | time-out | 0.98 | missed at ff_hot |
 | dc_reconstruction | ≤ 6 | mV | 0.34 | time-out | 0.06 | open |
 | main_dc_every_corner | ≤ 6 | mV | 0.02 | 1.12 | 0.38 | met |
-| main_sine_typical | ≤ 6 | mV | not finished | | | open |
+| main_sine_typical | ≤ 6 | mV | 0.312 | | | met |
 | input_offset (3σ of 30 samples) | ±24 | mV | 15.7 | | | met |
 | power | ≤ 0.8 | mW | 0.336 | | | met |
 | power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
@@ -151,13 +151,13 @@ the following table, with eight runs sharing the machine.
 | cm_step | 3e-4 | 1049 | 1276 | 610 |
 | modulator_dc | 1e-4 | 2938 | over 4200 | 1615 |
 | modulator_neg | 1e-4 | 2670 | 2809 | 1549 |
-| modulator_sine | 1e-4 | over 4500 | | |
+| modulator_sine | 1e-4 | 4700 | | |
 | wakeup | 1e-3 | 329 | 302 | 260 |
 | finest_step | 1e-5 | 15 | 13 | 17 |
 
 The specification aims CI at 30 minutes. At these tolerances the modulator
 decks alone take 45 to 75 minutes, so `.ci/run` cannot meet that aim, and the
-last run did not end within the 75 minutes allowed either (signoff/pending,
+last run took over 104 minutes, beyond the 75 minutes allowed (signoff/pending,
 ci_time).
 
 ## 4. Set-up and use
