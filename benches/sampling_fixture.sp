@@ -29,12 +29,12 @@ xs2_d     ph2d 0 0 vdd vdd ph2db sky130_fd_sc_hd__inv_2
 xs2_2     ph2  0 0 vdd vdd ph2b  sky130_fd_sc_hd__inv_2
 xs2_1     ph1  0 0 vdd vdd ph1b  sky130_fd_sc_hd__inv_2
 
-xsin_p    vdd 0 vo1p cs2lp ph2d ph2db tgate
-xsin_n    vdd 0 vo1n cs2ln ph2d ph2db tgate
+xsin_p    vdd 0 vo1p cs2lp ph2d ph2db tgate_lvt
+xsin_n    vdd 0 vo1n cs2ln ph2d ph2db tgate_lvt
 xsrp_p    vdd 0 cs2rp vrefn ph2 ph2b tgate
 xsrp_n    vdd 0 cs2rn vrefn ph2 ph2b tgate
-xscm_p    vdd 0 cs2lp vcm ph1 ph1b tgate
-xscm_n    vdd 0 cs2ln vcm ph1 ph1b tgate
+xscm_p    vdd 0 cs2lp vcm ph1 ph1b tgate_lvt
+xscm_n    vdd 0 cs2ln vcm ph1 ph1b tgate_lvt
 xsg_p     vdd 0 cs2rp vrefn ph1 ph1b tgate
 xsg_n     vdd 0 cs2rn vrefn ph1 ph1b tgate
 

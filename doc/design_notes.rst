@@ -594,3 +594,36 @@ their limits, so loop_decisions_dc has no figure at ss_cold. The machine was
 shared with three crossing runs at the lowest priority and, for the first
 half hour, with study runs. The bench limits and the tolerances of the
 modulator decks need to be revisited together.
+
+3.9 Offset fixture loaded with the wrong switches
+-------------------------------------------------
+
+The offset bench's sampling fixture, which stands for the second integrator's
+sampling network, kept kit transmission gates on its Vo1 and VCM paths after
+integrator2 moved those paths to tgate_lvt (3.5). The input_offset figure of
+the last sign-off run (15.7 mV at 3 sigma of 30 samples) was taken with that
+fixture. The fixture now uses tgate_lvt where integrator2 does, and its
+rerun is recorded in the README.
+
+3.10 Drawn comparator offset from uneven wiring
+-----------------------------------------------
+
+The first drawing of the comparator read -3.79 mV of systematic offset at tt
+in its own bench (signoff run of signoff/comparator.toml, extracted), against
+about 0 mV for the schematic. The preamp outputs and the latch nodes had
+unequal coupling (PRP carried 2.2 fF more than PRN, XN 0.7 fF more than XP).
+The metal2 tracks and metal3 lanes are now mirrored about the centre line,
+each paired track has the same neighbours as its twin, and nets with no twin
+get a lane on each side. The extracted offset is -0.050, -0.047 and -0.057 mV
+at tt, ss_cold and ff_hot, converged at reltol 1e-5 (the 1e-6 runs at tt and
+ss_cold moved it by at most 0.0003 mV). The remaining margin rests on routing
+detail found by trial.
+
+3.11 Comparator offset bench undecided at ss_cold
+-------------------------------------------------
+
+With a 5 ns comparison period, 13 of 16 bisection steps of the comparator
+offset bench ended undecided at ss_cold, because the latch had not finished
+regenerating a small input when the output was read. The period is now 6 ns
+with EN_LTC high for 2.7 ns, and at most the last step next to the trip
+point is undecided.
