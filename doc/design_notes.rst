@@ -625,5 +625,5 @@ detail found by trial.
 With a 5 ns comparison period, 13 of 16 bisection steps of the comparator
 offset bench ended undecided at ss_cold, because the latch had not finished
 regenerating a small input when the output was read. The period is now 6 ns
-with EN_LTC high for 2.7 ns, and at most the last step next to the trip
+with EN_LTC high for about 2.6 ns, and at most the last step next to the trip
 point is undecided.
