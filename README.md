@@ -111,7 +111,7 @@ carries its own reltol (design notes 2.1).
 | dc_reconstruction | ≤ 6 | mV | 0.34 | time-out | 0.06 | open |
 | main_dc_every_corner | ≤ 6 | mV | 0.02 | 1.12 | 0.38 | met |
 | main_sine_typical | ≤ 6 | mV | 0.312 | | | met |
-| input_offset (3σ of 30 samples) | ±24 | mV | 15.7 | | | met |
+| input_offset (3σ of 30 samples) | ±24 | mV | 15.5 | | | met (rerun, see below) |
 | power | ≤ 0.8 | mW | 0.336 | | | met |
 | power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
 | cm_stability | ≤ 50 | mV | 13.2 | 23.1 | 18.1 | met |
@@ -126,6 +126,11 @@ carries its own reltol (design notes 2.1).
 | wake_cm_second | 0.8 to 1.0 | V | 0.784 | 0.836 | 0.800 | missed at tt and ff_hot |
 | wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.590 | 0.584 | 0.620 | met |
 | comparator_offset (comparator.toml) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met, extracted |
+
+The input_offset figure is from a rerun of the offset bench alone (`signoff sim
+signoff/dolstep.toml offset --corner tt`, 30 fixed-seed samples) after its
+sampling fixture was given the same tgate_lvt switches as integrator2. The
+sign-off run read 15.7 mV with the old fixture.
 
 The comparator configuration (signoff/comparator.toml) ends in SIGNOFF PASS
 with zero DRC markers, an LVS match and its planted layout fault caught. Its
