@@ -604,7 +604,7 @@ integrator2 moved those paths to tgate_lvt (3.5). The input_offset figure of
 the last sign-off run (15.7 mV at 3 sigma of 30 samples) was taken with that
 fixture. The fixture now uses tgate_lvt where integrator2 does. Its rerun (signoff sim
 of the offset bench at tt, 30 fixed-seed samples, extracted comparator) reads
-mean -1.4 mV, sigma 4.73 mV and a 3-sigma bound of 15.5 mV.
+mean -1.3 mV, sigma 4.73 mV and a 3-sigma bound of 15.5 mV.
 
 3.10 Drawn comparator offset from uneven wiring
 -----------------------------------------------
