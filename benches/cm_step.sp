@@ -18,6 +18,8 @@ vyb       yb_source 0 pulse({vdd} 0 {(reset_cycles+1)*period+60n} 0.2n 0.2n {per
 ikick_p   0 vo1p pulse(0 7.2u {kick_time} 0.2n 0.2n 5n 1)
 ikick_n   0 vo1n pulse(0 7.2u {kick_time} 0.2n 0.2n 5n 1)
 
+* nodes the figures need, so that the run keeps no other vectors
+.save v(vo1p) v(vo1n) v(vcm)
 .tran 0.1n {(reset_cycles+12)*period} 0 2n
 .control
 set num_threads=1

@@ -57,6 +57,8 @@ con_mid  on_mid 0 0.5p
 cop_high op_high 0 0.5p
 con_high on_high 0 0.5p
 
+* nodes the figures need, so that the run keeps no other vectors
+.save i(von_high) i(von_low) i(von_mid) i(vop_high) i(vop_low) i(vop_mid)
 .tran 0.1n 1200n 0 0.2n
 .control
 set num_threads=1

@@ -8,6 +8,8 @@
 vin_p     vin_p 0 {vcm + vin_diff/2}
 vin_n     vin_n 0 {vcm - vin_diff/2}
 
+* nodes the figures need, so that the run keeps no other vectors
+.save v(clk) v(vinp) v(vinn) v(xdut.y) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.done1) v(xdut.done2) v(xdut.ph2) i(vdd) i(vbias) v(vdd_source)
 .tran 0.1n 4.75u 0 2n
 .control
 set num_threads=1

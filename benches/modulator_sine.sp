@@ -9,6 +9,8 @@
 vin_p     vin_p 0 sin({vcm} {vin_peak/2} {fin} 0 0 0)
 vin_n     vin_n 0 sin({vcm} {-vin_peak/2} {fin} 0 0 0)
 
+* nodes the figures need, so that the run keeps no other vectors
+.save v(clk) v(vinp) v(vinn) v(xdut.y) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.done1) v(xdut.done2) v(xdut.ph2)
 .tran 0.1n 8.75u 0 2n
 .control
 set num_threads=1

@@ -13,6 +13,8 @@ vin_n     vin_n 0 {vcm}
 vy        y_source 0 pwl(0 {vdd} 810.0n {vdd} 810.2n {0} 1060.0n {0} 1060.2n {vdd})
 vyb       yb_source 0 pwl(0 0 810.0n {0} 810.2n {vdd} 1060.0n {vdd} 1060.2n {0})
 
+* nodes the figures need, so that the run keeps no other vectors
+.save v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n)
 .tran 0.1n 1260n 0 2n
 .control
 set num_threads=1

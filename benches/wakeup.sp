@@ -11,6 +11,8 @@ vin_n     vin_n 0 {vcm}
 * run starts it there, so the reset's replica preset has to restore it.
 .ic v(xdut.xint1.xota.vbn_cm)=0 v(xdut.xint2.xota.vbn_cm)=0
 
+* nodes the figures need, so that the run keeps no other vectors
+.save i(vdd) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn)
 .tran 0.1n {(reset_cycles+5)*period} 0 2n
 .control
 set num_threads=1
