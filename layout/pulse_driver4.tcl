@@ -11,16 +11,16 @@ set cell    pulse_driver4
 set outdir  build/layout
 
 # ---------------------------------------------------------------- geometry
-set pitch_track 0.70
+set pitch_track 0.46
 set pitch_lane  0.70
 set lane_w      0.33
 set gap_dev     0.35
 set gap_tap     0.45
 set gap_segment 1.20
-set gap_row     0.60
-set gap_pad     0.55
-set gap_band    0.70
-set gap_well    1.00
+set gap_row     0.40
+set gap_pad     0.40
+set gap_band    0.60
+set gap_well    0.80
 set gap_span    0.60
 
 proc grid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
@@ -236,7 +236,6 @@ proc pad_top {type w} {return [expr {$w + [gate_gap $type] + 0.115}]}
 # x of every device and tap, and the points each row leaves on its channels
 array set dev_x {}
 array set row_top {}
-array set row_extent {}
 set taps {}
 set wells {}
 set x_max 0.0
@@ -276,7 +275,6 @@ foreach {row segments} $rows {
         lappend wells [list $row $well $x_seg $x [llength $segments]]
     }
     set row_top($row) $top
-    set row_extent($row) $x
     set x_max [expr {max($x_max, $x)}]
 }
 
@@ -477,7 +475,6 @@ proc row_well {row} {
     return [lindex $segments 0]
 }
 
-set y_top 0.0
 set y [expr {-$res_h}]
 set base(r0) $y
 array set track_y {}
@@ -517,7 +514,6 @@ foreach ch $channels {
     }
     incr i
 }
-set y_bottom [expr {$y - 0.8}]
 
 proc track_at {ch band net} {
     global track_y track_of
@@ -675,7 +671,7 @@ foreach key [array names span] {
     lassign [split $key ,] ch band net
     lassign $span($key) left right
     set ty [track_at $ch $band $net]
-    rect m2 [expr {$left - 0.2}] [expr {$ty - 0.15}] [expr {$right + 0.2}] [expr {$ty + 0.15}]
+    rect m2 [expr {$left - 0.2}] [expr {$ty - 0.14}] [expr {$right + 0.2}] [expr {$ty + 0.14}]
 }
 
 # ---------------------------------------------------------------- ports
