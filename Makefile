@@ -66,7 +66,7 @@ signoff: deps netlists
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS    := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
-CROSS_BENCHES ?= finest_step ota1_step cm_step
+CROSS_BENCHES ?= finest_step ota1_step cm_step wakeup
 
 crossings: deps netlists
 	@for corner in $(CROSSINGS); do \

@@ -3,7 +3,7 @@
 .param reset_cycles = 2
 .param vin_diff = 0.15
 .include $ROOT/benches/core_fixture.sp
-* v2_track_mv at ss_cold moved 4.3 mV, over a tenth of its 30 mV limit, from 3e-4 to 1e-4.
+* recon_error_mv at ss_cold moved 1.7 mV, over a tenth of its 6 mV limit, from 3e-4 to 1e-4.
 .option reltol=1e-4
 vin_p     vin_p 0 {vcm + vin_diff/2}
 vin_n     vin_n 0 {vcm - vin_diff/2}

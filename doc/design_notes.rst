@@ -568,19 +568,51 @@ settled within the wait is suspected. Not confirmed by a run yet. At tt and
 ss_cold the same deck did not finish within its 45 minutes, with eight runs
 and three crossing runs sharing the 8 cores.
 
-3.7 Second output common mode low at wake-up (open)
----------------------------------------------------
+3.7 Second output common mode low at wake-up
+---------------------------------------------
 
 The wakeup run of the same ``signoff run`` read vo2_cm_v = 0.784 V at tt and
 0.800 V at ff_hot (0.836 V at ss_cold), against the 0.8 V lower bound of
-wake_cm_second, which the landed circuits met (0.838 V at tt). In
-pulse_driver2 the level-1 cell now sinks from one output only, and the cell
-charge runs at reltol 1e-5 put the level-0 sink 12% above its source at tt
-(12.1 fC against 10.8 fC) with the final sizes, so both pull the second
-output common mode down. A wakeup run with the level-0 sink of pulse_driver2 at W = 1.0 um (signoff sim,
-schematic, reltol 1e-3, not kept) read 0.787 V at tt and 0.823 V at ff_hot, so
-the level-0 balance is not the main cause at tt. The sink-only level-1 cell,
-which fires most often in the second staircase, is the next suspect.
+wake_cm_second, which the landed circuits met (0.838 V at tt). A wakeup run
+with the level-0 sink of pulse_driver2 at W = 1.0 um (signoff sim,
+schematic, reltol 1e-3, not kept) read 0.787 V at tt and 0.823 V at ff_hot,
+so the level-0 balance is not the main cause.
+
+A wakeup run at tt that recorded the second integrator's outputs and
+VBN_CM showed the common mode falling from 0.88 to 0.785 V within the first
+integration after the reset release, with VBN_CM following it 0.109 V lower
+through the sense capacitors. The second staircase has two levels, and the
+level-1 cell, which sank from one output only, walked the level-0
+overshoot with ten or more pulses. A cell-charge deck (outputs held at VCM
+through 1 kOhm on 0.5 pF, sink bias at VREF_CM, reltol 1e-5, scratch deck
+not kept) gives the charges in the following table.
+
+=======  =========  =========  =========  ===========  ===========  ===========  ===========
+Corner   l0 sink    l0 source  l1 sink    l1 src 0.42  l1 src 0.7   l1 sink      l1 src
+                                          / 0.5        / 0.5        half         0.42 / 1.5
+=======  =========  =========  =========  ===========  ===========  ===========  ===========
+tt       10.66 fC   10.84 fC   2.08 fC    2.17 fC      3.02 fC      1.21 fC      1.11 fC
+ss_cold  12.36 fC   12.46 fC   2.02 fC    2.52 fC      3.60 fC      1.29 fC      1.33 fC
+ff_hot   10.02 fC   10.71 fC   1.98 fC    2.16 fC      2.91 fC      1.14 fC      1.10 fC
+=======  =========  =========  =========  ===========  ===========  ===========  ===========
+
+A drain-switched PMOS source (W = 0.42 um) at VBP with a PMOS drain switch
+of the same size was first added to the level-1 cell, into the other output.
+At L = 0.5 um it matched the sink (l1 src 0.42 / 0.5 above), and a 0.7 um
+source delivered 40% more, because about 0.9 fC of each pulse comes from
+the drain capacitance. With it the wakeup runs (signoff sim, schematic,
+reltol 1e-3) read vo2_cm_v = 0.863, 0.884 and 0.858 V at tt, ss_cold and
+ff_hot. The level-1 differential step doubled, though, and modulator_dc
+(reltol 3e-4) read v2_track_mv = 17.4 mV at tt and 13.8 mV at ss_cold, and
+modulator_neg 26.4 mV at ss_cold, against about 5 mV before and the 30 mV
+rows.
+
+The kept cell halves the steered sink (W = 0.42, L = 1.2 um, 1.3 uA) and
+lengthens the source to L = 1.5 um (the last two columns), so the
+differential step returns to about 2.3 fC and the source stays within 8%
+of the sink. The wakeup runs then read vo2_cm_v = 0.854, 0.875 and 0.847 V
+at tt, ss_cold and ff_hot. The change was reviewed (design review, section
+4).
 
 3.8 Run time of the converged benches
 -------------------------------------
@@ -628,3 +660,91 @@ offset bench ended undecided at ss_cold, because the latch had not finished
 regenerating a small input when the output was read. The period is now 6 ns
 with EN_LTC high for about 2.6 ns, and at most the last step next to the trip
 point is undecided.
+
+3.12 Runs killed for memory
+---------------------------
+
+In the last ``.ci/run`` modulator_dc at ss_cold ended with exit code -9 and
+modulator_sine ran past its 80 minutes. No deck had a ``.save`` line, so
+every run kept every node and branch of the core at every time point. An
+ota1_step run at tt (signoff sim, reltol 1e-4) grew to 1.89 GB and took
+880 s of analysis, against 0.89 GB and 778 s with a ``.save`` of the six
+nodes its figures read, and the whole-core runs grow several times further,
+so eight of them exhaust the 23 GB of the machine. Every deck now saves only
+the nodes and currents its figures use, and the figures are unchanged
+(finest_step at tt reads 0.2294 and 0.2454 mV as before).
+
+3.13 First-integrator DONE time at ss_cold (open)
+-------------------------------------------------
+
+ota1_step on the current circuits (signoff sim, schematic with the drawn
+comparator extracted, ``.save`` decks) gives the figures in the following
+table.
+
+=========  ======  =======  ===========  ===========  ============
+Corner     reltol  done_ns  residual_mv  missed_done  Analysis (s)
+=========  ======  =======  ===========  ===========  ============
+tt         1e-4    100.15   0.480        0            778
+tt         1e-5    96.76    0.456        0            1805
+ss_cold    1e-4    122.31   0.276        0            825
+ss_cold    1e-5    125      0.254        2            2044
+ff_hot     1e-4    41.75    0.498        0            444
+=========  ======  =======  ===========  ===========  ============
+
+The deck now runs at 1e-4: from 1e-4 to 1e-5 the residual moves by at most
+0.024 mV and done_ns by 3.4 ns at tt, both within a tenth of their limits,
+and at ss_cold both tolerances miss the 110 ns row. At ff_hot the residual
+read 0.98 mV at 1e-5 in the last ``signoff run`` and 0.498 mV here, so it
+is not converged there (3.6).
+
+A run at ss_cold that recorded the comparator outputs and amplitude codes
+(reltol 1e-4, preamp bias doubled as below) shows the cause. Each
+comparison takes 3.7 to 4.0 ns. After each zero crossing the level that
+crossed overshoots by one step, and the next level, eight to nine times
+finer, walks back with up to nine pulses: one level-0 pulse of about 160 mV
+past zero, eight level-1 pulses of 17.6 mV, ten level-2 pulses of 1.7 mV and
+eight level-3 pulses of 0.21 mV, about 32 comparisons or 120 ns. A
+decision of the wrong sign at Vg1 = +0.11 mV (preamp output -2.9 mV) added
+the last eight. Meeting 110 ns at ss_cold needs fewer comparisons per level
+(more levels at smaller ratios) or a shorter comparison, which is a change of
+the staircase and its controller.
+
+The attempts on this row are recorded as follows.
+
+1. Drain-switched coarse cells, sink-only fine cells and the replica
+   reference (3.1 to 3.3): 104.1 ns at ss_cold with the schematic
+   comparator at 1e-4, 122.3 ns with the drawn comparator.
+2. A faster preamp with a halved level 0 (1.12), at 1e-3 only, not kept.
+3. The preamp tail bias doubled (bias cell, pre_leg W = 3.4 um for 1.7 um,
+   scratch netlist, not kept): done_ns 74.8 ns at tt with a 0.563 mV
+   residual (against 100.2 ns and 0.480 mV), and at ss_cold one step of five
+   still without DONE (125 ns) and a 0.358 mV residual. The residual at tt
+   moved toward its 0.6 mV limit, and ss_cold still missed, so the bias
+   was left as it was.
+
+3.14 Planted circuit fault moved to the bias block
+--------------------------------------------------
+
+The planted fault with minimum Vg-side switches in the first integrator was
+aimed at ota1_done_time, which misses at ss_cold without the fault (3.13),
+so it could not show a row that passes without it. It was removed. The
+planted circuit fault is now a slip in the bias block, which stays
+schematic: the replica sink diode drawn ten times too wide (W = 9.6 um for
+0.96 um). VREF_CM falls, the fine sinks of pulse_driver4 starve, and
+finest_step at tt reads a smallest step of 0.053 mV against the 0.1 mV row
+(signoff sim with the patched netlist), in a bench of about 15 s.
+
+3.15 Drawn pulse_driver4 (open)
+-------------------------------
+
+pulse_driver4 is drawn by layout/pulse_driver4.tcl (2659 um2, DRC clean, LVS
+match in ``signoff run signoff/pulse_driver4.toml``). Extracted, with the
+bias cell on its schematic, its finest step grows by 25 to 70% against the
+schematic: 0.290 to 0.337 mV at tt, 0.413 to 0.451 mV at ss_cold and 0.267
+to 0.322 mV at ff_hot, against 0.229 to 0.245, 0.294 to 0.317 and 0.179 to
+0.191 mV. The extraction puts 4.5 to 8.9 fF of wiring on the fine cells'
+sink and steering nodes, whose charge the cells dump into the outputs as
+they switch. With 0.451 mV at ss_cold the drawn driver would miss the
+finest_step_size row of 0.35 mV, so signoff/dolstep.toml still simulates the
+driver's schematic, and the drawn cell is not yet put back into the
+benches.

@@ -104,3 +104,36 @@ T5   minor     Reset presetting only VBN_CM leaves the      Already in the desig
                sense capacitors charged to Vo - VREF_CM     VCM as well as VBN_CM to VREF_CM.
                when the outputs drifted in power-down.
 ==== ========= ============================================ ============================================== ============================================
+
+4. Review of the second driver's level-1 cell
+=============================================
+
+The level-1 cell of pulse_driver2 was given a drain-switched PMOS source
+beside its steered sink (README, section 1.1, and design notes 3.7). The
+changed description and its cell-charge and wake-up figures were reviewed
+against the specification alone, by hand calculation with no simulation,
+with each output's load taken as Ci2 in series with Cs2 + Cd2. The review
+found the following cases. It worked through the headroom at 1.62 V and
+-40 C, the common-mode charge per integration at ff_hot and ss_cold, and the
+leakage in power-down, and found them to hold.
+
+==== ========= ============================================ ============================================== ============================================
+Case Severity  Failing case                                 Fix or reason for none                         Covered by
+==== ========= ============================================ ============================================== ============================================
+U1   medium    The level-1 differential charge doubles      Fixed. The modulator runs showed it too        rows second_integrator_dc and
+               (2.08 to 4.25 fC at tt), so the second       (v2_track_mv 17.4 mV at tt). The sink was      second_integrator_neg at every corner
+               integrator's residual doubles and the level  halved and the source lengthened to L = 1.5
+               walks the overshoot in at most six pulses,   um, so the step is about 2.3 fC again (design
+               not ten.                                     notes 3.7).
+U2   low       The source exceeds the sink by 4.3% at tt,   The kept sizes match within 8% (design notes   ``wakeup`` wake_cm_second at every corner;
+               25% at ss_cold and 9.1% at ff_hot, and no    3.7). No mismatch run of the level-1 cell      a mismatch run of the cell is not run
+               mismatch case of the minimum PMOS is run.    charge is made.
+U3   low       The cell charges predict a common mode       Not traced. The per-contributor charge of an   ``wakeup`` and ``cm_step``; the charge
+               above VCM, while the output sits 16 to 42    integration is not measured.                   budget of one integration is not run
+               mV below it, so about 10 fC per integration
+               is unaccounted for.
+U4   low       The charge bench holds the outputs at VCM    Not run. The crossing at ff, 1.62 V, 125 C     ``make crossings`` does not run ``wakeup``
+               on 0.5 pF, not at the ends of the swing on   and the loaded bench are left for the
+               the next stage's load, and the ff crossing   crossing runs.
+               at 1.62 V is not run.
+==== ========= ============================================ ============================================== ============================================

@@ -54,7 +54,7 @@ the bias currents across corners. The amplitude code selects one current cell.
 | pulse_driver4 level 2 | steered sink only | about 1.6 fC | about 2.1 mV |
 | pulse_driver4 level 3 | steered sink only, 1 in 9 | about 0.17 fC | 0.18 to 0.32 mV |
 | pulse_driver2 level 0 | drain-switched source and sink | about 23 fC | |
-| pulse_driver2 level 1 | steered sink and drain-switched source | about 4 fC | |
+| pulse_driver2 level 1 | steered sink and drain-switched source | about 2.3 fC | |
 
 In a coarse cell the PMOS source (gate at VBP) and the NMOS sink (gate at
 VBN_CM) stay on, and L = 0.5 um switches at their drains connect them to the
@@ -66,11 +66,10 @@ output only. Its fine charges are small enough for the CMFB to absorb. The
 second integrator's staircase has only two levels and walked the level-0
 overshoot with ten or more sink-only level-1 pulses, which pulled its output
 common mode about 100 mV down in one integration. Its level-1 cell therefore
-adds a minimum drain-switched PMOS source (W = 0.42, L = 0.5 um, gate at
-VBP, PMOS switch) into the other output. The source exceeds the steered
-sink's charge by 4.3% at tt, 25% at ss_cold and 9.1% at ff_hot, and the
-level-1 differential step doubles to about 4.3 fC, so the level-0
-overshoot is walked in at most six pulses.
+adds a drain-switched PMOS source (W = 0.42, L = 1.5 um, gate at VBP, PMOS
+switch) into the other output, and its steered sink is halved to 1.3 uA, so
+the level-1 differential step stays at about 2.3 fC. The source delivers
+8% less than the sink at tt, 3% more at ss_cold and 3% less at ff_hot.
 
 The CMFB's sense capacitors set VBN_CM at VREF_CM plus the output
 common-mode error. VREF_CM is a replica of one level-0 source finger at VBP
