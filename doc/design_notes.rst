@@ -273,18 +273,18 @@ the benches' sources (it does not support .noise, which no deck runs yet).
 
 The tolerances chosen are given in the following table.
 
-======================  ========  ============================================================
+======================  ========  ==========================================================================
 Deck                    reltol    Reason
-======================  ========  ============================================================
-ota1_step               1e-5      residual at ss_cold 0.12 mV at 1e-4 and 1.16 mV at 1e-5
+======================  ========  ==========================================================================
+ota1_step               1e-4      residual within 0.024 mV and done_ns within 3.4 ns of 1e-5 at tt (3.13)
 finest_step             1e-5      smallest step at tt moved 0.012 mV from 1e-4 to 1e-5
 offset                  1e-4      a sample moved by up to 1.8 mV at 1e-3, the row's margin
 cm_step                 3e-4      1e-3 read 4.3 mV off at tt, near the 5 mV bound, at tt alone
-modulator_dc            1e-4      v2_track_mv at ss_cold moved 4.3 mV from 3e-4 to 1e-4
+modulator_dc            1e-4      recon_error_mv at ss_cold moved 1.7 mV from 3e-4 to 1e-4 (3.16)
 modulator_neg           1e-4      recon_error_mv at ss_cold moved 2.7 mV from 3e-4 to 1e-4
-modulator_sine          1e-4      not run converged, set as modulator_dc
+modulator_sine          3e-4      judged at tt alone, where modulator_dc agrees within 0.01 mV (3.16)
 wakeup                  1e-3      not run in the study; its windows are 50 to 100 mV wide
-======================  ========  ============================================================
+======================  ========  ==========================================================================
 
 2.2 First-integrator step
 -------------------------
@@ -737,14 +737,62 @@ finest_step at tt reads a smallest step of 0.053 mV against the 0.1 mV row
 3.15 Drawn pulse_driver4 (open)
 -------------------------------
 
-pulse_driver4 is drawn by layout/pulse_driver4.tcl (2659 um2, DRC clean, LVS
+pulse_driver4 is drawn by layout/pulse_driver4.tcl (2761 um2, DRC clean, LVS
 match in ``signoff run signoff/pulse_driver4.toml``). Extracted, with the
-bias cell on its schematic, its finest step grows by 25 to 70% against the
-schematic: 0.290 to 0.337 mV at tt, 0.413 to 0.451 mV at ss_cold and 0.267
-to 0.322 mV at ff_hot, against 0.229 to 0.245, 0.294 to 0.317 and 0.179 to
-0.191 mV. The extraction puts 4.5 to 8.9 fF of wiring on the fine cells'
-sink and steering nodes, whose charge the cells dump into the outputs as
-they switch. With 0.451 mV at ss_cold the drawn driver would miss the
-finest_step_size row of 0.35 mV, so signoff/dolstep.toml still simulates the
+bias cell on its schematic, its finest step grew by 25 to 70% against the
+schematic in the first drawing: 0.290 to 0.337 mV at tt, 0.413 to 0.451 mV
+at ss_cold and 0.267 to 0.322 mV at ff_hot, against 0.229 to 0.245, 0.294
+to 0.317 and 0.179 to 0.191 mV.
+
+The finest step of the drawn pulse_driver4 is set by the pulse width of its
+one-shots, and the pulse width follows the wiring on the ramp nodes, because
+each ramp capacitor is a MIM of only 1 um2. The finest-step bench was rerun
+at tt with the wiring capacitance of chosen nets removed from the extracted
+driver of the first drawing, and the smallest step moved as in the table
+below.
+
+=====================================  ==================
+Wiring removed                         Smallest step (mV)
+=====================================  ==================
+none                                   0.290
+all                                    0.223
+ramp_p and ramp_n                      0.057
+ramp_b_p and ramp_b_n                  0.198
+snk_p3 and snk_n3                      0.286
+level-3 gate drivers (gsnk_*_p3/n3)    0.511
+=====================================  ==================
+
+The level-3 internal nodes hardly matter, and the steering gate nets slow
+the level-3 cell and make the step smaller, so a tighter fine cell would
+raise the step. Coupling from ramp to delay_in and ramp_b counts several
+times over, because those nets swing against the ramp while it charges.
+
+The drawing therefore centres each ramp capacitor over its own one-shot,
+stacks the N and P halves of each one-shot, and gives the lanes of the
+one-shot loops their slots first, with empty slots beside the ramp, ramp_b,
+delay_in and reset lanes. No ramp strip sits beside a delay_in or ramp_b
+strip. The ramp nodes now carry 7.4 and 6.7 fF (9.5 and 8.8 fF before).
+The results of the sign-off run of the drawn driver, with the schematic
+bias cell, are given in the next table.
+
+=========  ==================  =================  ==========
+Corner     Smallest step (mV)  Largest step (mV)  Spread (%)
+=========  ==================  =================  ==========
+tt         0.277               0.305              7.5
+ss_cold    0.381               0.431              8.9
+ff_hot     0.251               0.290              6.4
+=========  ==================  =================  ==========
+
+The largest step at ss_cold is still above the 0.35 mV bound. Scaling the
+ramp wiring of the first drawing to one half gave 0.246 to 0.292 mV at
+ss_cold and 0.161 to 0.188 mV at ff_hot, so about 4.5 fF on each ramp node
+would meet the bound with margin at both ends. The remaining ramp wiring is
+mostly inside the one-shot rows (the m3 lane through both rows and the
+couplings to delay_in, ramp_b and reset), which this channel router cannot
+shorten further.
+
+With the largest step above 0.35 mV at ss_cold the drawn driver would miss
+the finest_step_size row, so signoff/dolstep.toml still simulates the
 driver's schematic, and the drawn cell is not yet put back into the
-benches.
+benches. A larger ramp capacitor in the schematic would make the pulse
+width depend less on wiring.

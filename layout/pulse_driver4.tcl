@@ -53,6 +53,7 @@ proc via3 {x y} {
 proc d {name type w l strips gate} {return [list $name $type $w $l $strips $gate]}
 
 # one-shot of one side: X is p or n, CMP the comparator output it follows
+# Strips are ordered so that no ramp strip sits beside delay_in or ramp_b.
 proc oneshot_n {x cmp} {
     return [list \
         [d MNSET${x}A  nfet_01v8 0.42 0.15 [list VSS pulse_b_$x]  $cmp] \
@@ -60,9 +61,9 @@ proc oneshot_n {x cmp} {
         [d MNRST${x}B  nfet_01v8 0.42 0.15 [list VSS pulse_$x]    pulse_b_$x] \
         [d MNRST${x}A  nfet_01v8 0.42 0.15 [list pulse_$x VSS]    reset_$x] \
         [d MNDLY${x}   nfet_01v8 0.42 0.15 [list VSS delay_in_$x] pulse_$x] \
-        [d MNRMP${x}   nfet_01v8 0.84 0.15 [list ramp_$x VSS]     delay_in_$x] \
+        [d MNRMP${x}   nfet_01v8 0.84 0.15 [list VSS ramp_$x]     delay_in_$x] \
         [d MNSQA${x}   nfet_01v8 0.42 0.15 [list VSS ramp_b_$x]   ramp_$x] \
-        [d MNSQB${x}   nfet_01v8 0.42 0.15 [list reset_$x VSS]    ramp_b_$x] \
+        [d MNSQB${x}   nfet_01v8 0.42 0.15 [list VSS reset_$x]    ramp_b_$x] \
         [d MNBFA${x}   nfet_01v8 0.84 0.15 [list VSS pulse_n_$x]  pulse_$x] \
         [d MNBFB${x}   nfet_01v8 1.68 0.15 [list fire_$x VSS]     pulse_n_$x]]
 }
@@ -74,9 +75,9 @@ proc oneshot_p {x cmp} {
         [d MPRST${x}B  pfet_01v8 0.84 0.15 [list pulse_$x mid_rst$x]    pulse_b_$x] \
         [d MPRST${x}A  pfet_01v8 0.84 0.15 [list mid_rst$x VDD]         reset_$x] \
         [d MPDLY${x}   pfet_01v8 0.84 0.15 [list VDD delay_in_$x]       pulse_$x] \
-        [d MPSTV${x}   pfet_01v8 2.00 0.50 [list VDD starve_$x]         vbp_delay] \
         [d MPRMP${x}   pfet_01v8 0.42 0.15 [list starve_$x ramp_$x]     delay_in_$x] \
-        [d MPSQA${x}   pfet_01v8 0.84 0.15 [list ramp_b_$x VDD]         ramp_$x] \
+        [d MPSQA${x}   pfet_01v8 0.84 0.15 [list VDD ramp_b_$x]         ramp_$x] \
+        [d MPSTV${x}   pfet_01v8 2.00 0.50 [list VDD starve_$x]         vbp_delay] \
         [d MPSQB${x}   pfet_01v8 0.84 0.15 [list VDD reset_$x]          ramp_b_$x] \
         [d MPBFA${x}   pfet_01v8 1.68 0.15 [list pulse_n_$x VDD]        pulse_$x] \
         [d MPBFB${x}   pfet_01v8 3.36 0.15 [list VDD fire_$x]           pulse_n_$x]]
@@ -232,6 +233,10 @@ proc half_width {l nf} {return [expr {$nf * [finger_pitch $l $nf] / 2.0 + 0.145}
 proc pad_half {l} {return [expr {(max($l - 0.16, 0.17) + 0.12) / 2.0}]}
 proc pad_top {type w} {return [expr {$w + [gate_gap $type] + 0.115}]}
 
+# The N one-shot of r1 moves right by the starve device that r2 holds, so
+# the two halves of each one-shot stack and the ramp nodes stay short.
+set pad_after [list MNBFBp [expr {2 * [half_width 0.50 1] + $gap_dev}]]
+
 # ---------------------------------------------------------------- placement
 # x of every device and tap, and the points each row leaves on its channels
 array set dev_x {}
@@ -268,6 +273,9 @@ foreach {row segments} $rows {
                 lappend taps [list $row [expr {$x + 0.205}] $height $well $net]
                 set x [expr {$x + 0.41 + $gap_tap}]
             }
+            if {[dict exists $pad_after $name]} {
+                set x [expr {$x + [dict get $pad_after $name]}]
+            }
         }
         set x [expr {$x - $gap_dev + $gap_tap}]
         lappend taps [list $row [expr {$x + 0.205}] $height $well $net]
@@ -279,13 +287,16 @@ foreach {row segments} $rows {
 }
 
 # ---------------------------------------------------------------- capacitors and resistor
-# The top row holds the MIM capacitors and the delay resistor. Each plate
+# The top row holds the delay resistor and the MIM capacitors. Each plate
 # drops to the first channel on a metal3 lane of its own.
+# A ramp capacitor of 1 um2 sets the pulse width, and the finest step
+# follows every femtofarad on its node. Each is therefore centred over the
+# devices of its own one-shot, and the larger capacitors fill the gaps.
 set cap_row {
-    XCDLY  6 6 vbp_delay VDD
-    XCVBP  6 6 VBP       VDD
-    XCRMPP 1 1 ramp_p    VSS
-    XCRMPN 1 1 ramp_n    VSS
+    XCRMPP 1 1 ramp_p    VSS {r1,MNRMPp r1,MNSQAp}
+    XCDLY  6 6 vbp_delay VDD {}
+    XCRMPN 1 1 ramp_n    VSS {r1,MNRMPn r1,MNSQAn}
+    XCVBP  6 6 VBP       VDD {}
 }
 set res_l   8.45
 set res_nx  4
@@ -297,15 +308,20 @@ proc cap_size {w l} {
     return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]]
 }
 
-set x 0.0
+set res_x [expr {$res_w / 2.0}]
+set x [expr {$res_w + 1.5}]
 set cap_place {}
-foreach {name w l top bottom} $cap_row {
+foreach {name w l top bottom anchor} $cap_row {
     lassign [cap_size $w $l] hx hy
-    lappend cap_place [list $name $w $l $top $bottom [expr {$x + $hx}] $hx $hy]
-    set x [expr {$x + 2 * $hx + 1.5}]
+    set xc [expr {$x + $hx}]
+    if {[llength $anchor]} {
+        lassign $anchor first last
+        set xc [expr {max($xc, ($dev_x($first) + $dev_x($last)) / 2.0)}]
+    }
+    lappend cap_place [list $name $w $l $top $bottom $xc $hx $hy]
+    set x [expr {$xc + $hx + 1.5}]
 }
-set res_x [expr {$x + $res_w / 2.0}]
-set x_max [expr {max($x_max, $x + $res_w)}]
+set x_max [expr {max($x_max, $x - 1.5)}]
 
 # ---------------------------------------------------------------- connection points
 # points(ch,band,net): x of every drop on that band; band u takes the
@@ -412,7 +428,12 @@ foreach lane $fixed_lanes {
     lappend slot_use($k) [list $b1 $b2]
 }
 
-# longest lanes first, each on the free slot nearest the middle of its net
+# longest lanes first, each on the free slot nearest the middle of its net.
+# The nets of the one-shot loops go ahead of all others, because their
+# wiring sets the pulse width. The slots beside the first eight stay
+# empty over their span.
+set lane_first {ramp_p ramp_n ramp_b_p ramp_b_n delay_in_p delay_in_n reset_p reset_n pulse_p pulse_n pulse_b_p pulse_b_n}
+set lane_clear {ramp_p ramp_n ramp_b_p ramp_b_n delay_in_p delay_in_n reset_p reset_n}
 set wanted {}
 foreach net [array names net_bands] {
     set bands [lsort -integer -unique $net_bands($net)]
@@ -423,6 +444,16 @@ foreach net [array names net_bands] {
 }
 set wanted [lsort -decreasing -command {apply {{a b} {
     expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $wanted]
+set ahead {}
+foreach net $lane_first {
+    set k [lsearch -index 0 $wanted $net]
+    if {$k >= 0} {lappend ahead [lindex $wanted $k]}
+}
+set rest {}
+foreach want $wanted {
+    if {[lindex $want 0] ni $lane_first} {lappend rest $want}
+}
+set wanted [concat $ahead $rest]
 
 foreach want $wanted {
     lassign $want net b1 b2 middle
@@ -434,6 +465,9 @@ foreach want $wanted {
         if {[slot_free $k $b1 $b2]} {set found $k; break}
     }
     lappend slot_use($found) [list $b1 $b2]
+    if {$net in $lane_clear} {
+        foreach k [list [expr {$found - 1}] [expr {$found + 1}]] {lappend slot_use($k) [list $b1 $b2]}
+    }
     set lane_x($net) [slot_x $found]
     set lane_span($net) [list $b1 $b2]
     set x_max [expr {max($x_max, [slot_x $found] + 0.4)}]
