@@ -276,7 +276,7 @@ The tolerances chosen are given in the following table.
 ======================  ========  ==========================================================================
 Deck                    reltol    Reason
 ======================  ========  ==========================================================================
-ota1_step               1e-4      residual within 0.024 mV and done_ns within 3.4 ns of 1e-5 at tt (3.13)
+ota1_step               1e-5      residual at ff_hot 0.498 mV at 1e-4 and 0.896 mV at 1e-5 (3.13)
 finest_step             1e-5      smallest step at tt moved 0.012 mV from 1e-4 to 1e-5
 offset                  1e-4      a sample moved by up to 1.8 mV at 1e-3, the row's margin
 cm_step                 3e-4      1e-3 read 4.3 mV off at tt, near the 5 mV bound, at tt alone
@@ -689,13 +689,15 @@ tt         1e-5    96.76    0.456        0            1805
 ss_cold    1e-4    122.31   0.276        0            825
 ss_cold    1e-5    125      0.254        2            2044
 ff_hot     1e-4    41.75    0.498        0            444
+ff_hot     1e-5    43.67    0.896        0            1406
 =========  ======  =======  ===========  ===========  ============
 
-The deck now runs at 1e-4: from 1e-4 to 1e-5 the residual moves by at most
-0.024 mV and done_ns by 3.4 ns at tt, both within a tenth of their limits,
-and at ss_cold both tolerances miss the 110 ns row. At ff_hot the residual
-read 0.98 mV at 1e-5 in the last ``signoff run`` and 0.498 mV here, so it
-is not converged there (3.6).
+From 1e-4 to 1e-5 the residual moves by at most 0.024 mV and done_ns by
+3.4 ns at tt, and at ss_cold both tolerances miss the 110 ns row. At ff_hot
+the residual read 0.498 mV at 1e-4, and 0.896 mV at 1e-5 with the same deck
+(0.98 mV in the last ``signoff run``), so the 1e-4 figure is not converged
+there and would pass a row that the converged figure misses. The deck stays
+at 1e-5, and ota1_residual stays open at ff_hot (3.6).
 
 A run at ss_cold that recorded the comparator outputs and amplitude codes
 (reltol 1e-4, preamp bias doubled as below) shows the cause. Each
