@@ -617,15 +617,37 @@ at tt, ss_cold and ff_hot. The change was reviewed (design review, section
 3.8 Run time of the converged benches
 -------------------------------------
 
-In the last ``.ci/run`` (clean clone, empty HOME) the spec check of
-signoff/dolstep.toml took 6258 s, with modulator_sine at reltol 1e-4 the
-longest run (4700 s of analysis, window_error_mv 0.31), and the fault reruns
-came after it. ota1_step at tt and ss_cold
-(45 minute limit) and modulator_dc at ss_cold (70 minutes) were stopped by
-their limits, so loop_decisions_dc has no figure at ss_cold. The machine was
-shared with three crossing runs at the lowest priority and, for the first
-half hour, with study runs. The bench limits and the tolerances of the
-modulator decks need to be revisited together.
+In the ``.ci/run`` of the previous landing (clean clone, empty HOME) the spec
+check of signoff/dolstep.toml took 6258 s, with modulator_sine at reltol
+1e-4 the longest run (4700 s of analysis), and the fault reruns came after
+it. ota1_step at tt and ss_cold (45 minute limit) and modulator_dc at
+ss_cold (70 minutes) were stopped, the last for memory (3.12), so
+loop_decisions_dc had no figure at ss_cold.
+
+With the decks saving only their own vectors, modulator_sine at 3e-4 (3.16)
+and ota1_step at 1e-4, a clean-clone ``.ci/run`` took 72 minutes from start
+to end, of which 4254 s was the spec check of signoff/dolstep.toml. Its
+analysis times are given in seconds in the following table, with eight runs
+sharing the 8 cores.
+
+==================  ======  ======  ========  ======
+Bench               reltol  tt      ss_cold   ff_hot
+==================  ======  ======  ========  ======
+ota1_step           1e-4    1138    1196      793
+offset (30 runs)    1e-4    5615                        
+cm_step             3e-4    838     915       621
+modulator_dc        1e-4    3178    3242      1806
+modulator_neg       1e-4    2846    3059      1370
+modulator_sine      3e-4    3050
+wakeup              1e-3    260     254       182
+finest_step         1e-5    13      12        12
+==================  ======  ======  ========  ======
+
+The 30 offset runs took at most 259 s each. The analysis adds up to about 34,400 s, or 72 minutes of the 8 cores, so
+the run is bound by the total and not by its longest run (3242 s). ota1_step
+has since gone back to 1e-5 (3.13), which adds about 3000 s. The 30 minutes
+aimed at would need about a third of this analysis, so the whole-core decks
+would have to be shorter than the rows' 16 cycles allow.
 
 3.9 Offset fixture loaded with the wrong switches
 -------------------------------------------------
@@ -698,6 +720,13 @@ the residual read 0.498 mV at 1e-4, and 0.896 mV at 1e-5 with the same deck
 (0.98 mV in the last ``signoff run``), so the 1e-4 figure is not converged
 there and would pass a row that the converged figure misses. The deck stays
 at 1e-5, and ota1_residual stays open at ff_hot (3.6).
+
+These runs were made before the change of the pulse_driver2 level-1 cell
+(3.7), which loads the first integrator through the second in the slice
+fixture. With the current circuits the clean-clone run of 3.8 (reltol 1e-4)
+read done_ns = 81.1, 116.6 and 47.7 ns and residual_mv = 0.397, 0.290 and
+0.891 mV at tt, ss_cold and ff_hot, so ff_hot misses the residual row at
+both tolerances.
 
 A run at ss_cold that recorded the comparator outputs and amplitude codes
 (reltol 1e-4, preamp bias doubled as below) shows the cause. Each
@@ -798,3 +827,30 @@ the finest_step_size row, so signoff/dolstep.toml still simulates the
 driver's schematic, and the drawn cell is not yet put back into the
 benches. A larger ramp capacitor in the schematic would make the pulse
 width depend less on wiring.
+
+3.16 Tolerance of the whole-core decks
+--------------------------------------
+
+The whole-core decks were run with the current circuits at 3e-4 (signoff
+sim, one bench at one corner, eight runs sharing the machine) and at 1e-4
+(the clean-clone ``.ci/run`` of 3.8). The figures are given in the
+following table.
+
+=============  =======  ======  ==============  ===========  ===========  ============
+Bench          Corner   reltol  recon_error_mv  v2_track_mv  loop_errors  Analysis (s)
+=============  =======  ======  ==============  ===========  ===========  ============
+modulator_dc   tt       3e-4    0.341           7.97         0            1868
+modulator_dc   tt       1e-4    0.344           8.95         0            3178
+modulator_dc   ss_cold  3e-4    3.300           7.59         0            2051
+modulator_dc   ss_cold  1e-4    0.132           6.10         0            3242
+modulator_neg  ss_cold  3e-4    2.118           6.97         0            1738
+modulator_neg  ss_cold  1e-4    0.232           11.20        0            3059
+=============  =======  ======  ==============  ===========  ===========  ============
+
+At ss_cold, where DONE1 is missed in four of sixteen integrations at 1e-4,
+recon_error_mv moves by 3.2 and 1.9 mV between the two tolerances, over a
+tenth of its 6 mV limit, so modulator_dc and modulator_neg stay at 1e-4. At
+tt modulator_dc agrees within 0.003 mV and 1.0 mV, within a tenth of the
+margins, and modulator_sine, whose row is judged at tt alone, runs at 3e-4
+(window_error_mv 0.412 mV in the run of 3.8).
+
