@@ -103,75 +103,90 @@ with reset held for more than two cycles after EN_BIAS.
 
 ## 3. Results
 
-The figures below come from the last `.ci/run` of this landing (clean clone,
-`signoff run signoff/dolstep.toml`), on the schematic with junction areas and
-estimated wire loads, with the first OTA's comparator drawn and simulated from
-its capacitance-only extraction in every bench. pulse_driver4 is not drawn, so
-no figure comes from a fully extracted core, and none from a model. That run
-took 6258 s for its spec check alone (104 minutes, before the fault
-reruns), and the benches marked "time-out" were stopped by their limits. Each deck
+The figures below come from a clean-clone `.ci/run` of this landing
+(`signoff run signoff/dolstep.toml`, 72 minutes from start to end), on the schematic with junction areas
+and estimated wire loads, with the first OTA's comparator drawn and
+simulated from its capacitance-only extraction in every bench. pulse_driver4
+is drawn but still simulated from its schematic (design notes 3.15), so no
+figure comes from a fully extracted core, and none from a model. Each deck
 carries its own reltol (design notes 2.1).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ota1_done_time | ≤ 110 | ns | time-out | time-out | 41.4 | open |
-| ota1_residual | ≤ 0.6 | mV | time-out | time-out | 0.98 | missed at ff_hot |
-| dc_reconstruction | ≤ 6 | mV | 0.34 | time-out | 0.06 | open |
-| main_dc_every_corner | ≤ 6 | mV | 0.02 | 1.12 | 0.38 | met |
-| main_sine_typical | ≤ 6 | mV | 0.312 | | | met |
-| input_offset (3σ of 30 samples) | ±24 | mV | 15.5 | | | met (rerun, see below) |
-| power | ≤ 0.8 | mW | 0.336 | | | met |
+| ota1_done_time | ≤ 110 | ns | 81.1 | 116.6 | 47.7 | missed at ss_cold (reltol 1e-4, see below) |
+| ota1_residual | ≤ 0.6 | mV | 0.397 | 0.290 | 0.891 | missed at ff_hot (reltol 1e-4, see below) |
+| dc_reconstruction | ≤ 6 | mV | 0.34 | 0.13 | 0.30 | met |
+| main_dc_every_corner | ≤ 6 | mV | 0.03 | 0.23 | 0.10 | met |
+| main_sine_typical | ≤ 6 | mV | 0.41 | | | met |
+| input_offset (3σ of 30 samples) | ±24 | mV | -15.5 | | | met |
+| power | ≤ 0.8 | mW | 0.330 | | | met |
 | power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
-| cm_stability | ≤ 50 | mV | 13.2 | 23.1 | 18.1 | met |
-| second_integrator_dc | ≤ 30 | mV | 4.7 | time-out | 4.8 | open |
-| second_integrator_neg | ≤ 30 | mV | 5.6 | 4.6 | 4.0 | met |
-| loop_decisions_dc | 0 | | 0 | time-out | 0 | missed at ss_cold |
+| cm_stability | ≤ 50 | mV | 18.8 | 19.1 | 14.0 | met |
+| second_integrator_dc | ≤ 30 | mV | 9.0 | 6.1 | 8.3 | met |
+| second_integrator_neg | ≤ 30 | mV | 11.8 | 11.2 | 6.6 | met |
+| loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
 | loop_decisions_neg | 0 | | 0 | 0 | 0 | met |
 | finest_step_direction | ≥ 0.1 | mV | 0.229 | 0.294 | 0.179 | met |
 | finest_step_size | ≤ 0.35 | mV | 0.245 | 0.317 | 0.191 | met |
 | finest_step_dumped | ≤ 10 | % | 6.5 | 7.6 | 6.4 | met |
-| wake_cm_first | 0.8 to 1.0 | V | 0.878 | 0.870 | 0.906 | met |
-| wake_cm_second | 0.8 to 1.0 | V | 0.784 | 0.836 | 0.800 | missed at tt and ff_hot |
-| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.590 | 0.584 | 0.620 | met |
+| wake_cm_first | 0.8 to 1.0 | V | 0.880 | 0.861 | 0.910 | met |
+| wake_cm_second | 0.8 to 1.0 | V | 0.854 | 0.875 | 0.847 | met |
+| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.596 | 0.576 | 0.623 | met |
 | comparator_offset (comparator.toml) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met, extracted |
 
-The input_offset figure is from a rerun of the offset bench alone (`signoff sim
-signoff/dolstep.toml offset --corner tt`, 30 fixed-seed samples) after its
-sampling fixture was given the same tgate_lvt switches as integrator2. The
-sign-off run read 15.7 mV with the old fixture.
+In the modulator runs at ss_cold DONE1 is missed in 4 of 16 integrations
+(latest DONE1 124.5 ns in modulator_dc and 119.1 ns in modulator_neg), and
+the reconstruction still holds, because it uses the charge left on Ci1. The
+ota1 rows are open (signoff/pending). That run had ota1_step at reltol 1e-4,
+and the deck has since gone back to 1e-5 (design notes 3.13), with the other
+benches unchanged. The planted circuit fault (bias
+replica diode ten times too wide) is caught by finest_step_direction.
 
 The comparator configuration (signoff/comparator.toml) ends in SIGNOFF PASS
 with zero DRC markers, an LVS match and its planted layout fault caught. Its
-area is 1500 µm². The layout is drawn by layout/comparator.tcl and its plot,
-doc/comparator_layout.png, by tools/layout_png.py.
+area is 1500 µm². The pulse_driver4 configuration (signoff/pulse_driver4.toml)
+passes DRC and LVS and ends in SIGNOFF OPEN, because its bench also needs the
+bias cell, which is not drawn. The extracted driver with the schematic bias
+gives a finest step of 0.277 to 0.305 mV at tt, 0.381 to 0.431 mV at ss_cold
+and 0.251 to 0.290 mV at ff_hot, above the 0.35 mV row at ss_cold, so the
+drawn driver is not yet put back into the benches. Its area is 2761 µm².
+Both layouts are drawn by layout/*.tcl, and their plots
+(doc/comparator_layout.png, doc/pulse_driver4_layout.png) by
+tools/layout_png.py.
 
-The crossing runs (`make crossings`) gave these figures. ota1_step did not
-finish within 45 minutes at any crossing on the loaded machine, and cm_step
-was not run.
+The crossing runs (`make crossings`, signoff sim) gave these figures. The
+wakeup figures are the second output common mode. ota1_step and cm_step
+were not run at the crossings with the current circuits.
 
 | Bench | ff, 1.62 V, 125 C, passives low | ss, 1.62 V, -40 C, passives low | ff, 1.98 V, 125 C, passives high |
 |---|---|---|---|
 | comparator_offset | -0.102 mV | -0.046 mV | -0.057 mV |
 | finest_step (min / max) | 0.182 / 0.194 mV | 0.250 / 0.269 mV | 0.216 / 0.231 mV |
+| wakeup (vo2_cm_v) | 0.871 V | 0.878 V | 0.863 V |
 
-The analysis time of each run in the last sign-off run is given in seconds in
-the following table, with eight runs sharing the machine.
+The wakeup crossings were run before the final sizes of the pulse_driver2
+level-1 cell (design notes 3.7).
+
+The analysis time of each run is given in seconds in the following table,
+with eight runs sharing the 8 cores.
 
 | Bench | reltol | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_step | 1e-5 | over 2700 | over 2700 | 1067 |
-| offset (each of 30) | 1e-4 | about 200 | | |
-| cm_step | 3e-4 | 1049 | 1276 | 610 |
-| modulator_dc | 1e-4 | 2938 | over 4200 | 1615 |
-| modulator_neg | 1e-4 | 2670 | 2809 | 1549 |
-| modulator_sine | 1e-4 | 4700 | | |
-| wakeup | 1e-3 | 329 | 302 | 260 |
-| finest_step | 1e-5 | 15 | 13 | 17 |
+| ota1_step | 1e-4 | 1138 | 1196 | 793 |
+| offset (each of 30) | 1e-4 | 98 to 259 | | |
+| cm_step | 3e-4 | 838 | 915 | 621 |
+| modulator_dc | 1e-4 | 3178 | 3242 | 1806 |
+| modulator_neg | 1e-4 | 2846 | 3059 | 1370 |
+| modulator_sine | 3e-4 | 3050 | | |
+| wakeup | 1e-3 | 260 | 254 | 182 |
+| finest_step | 1e-5 | 13 | 12 | 12 |
 
-The specification aims CI at 30 minutes. At these tolerances the modulator
-decks alone take 45 to 75 minutes, so `.ci/run` cannot meet that aim, and the
-last run took over 104 minutes, beyond the 75 minutes allowed (signoff/pending,
-ci_time).
+The specification aims CI at 30 minutes. The converged whole-core decks
+take 20 to 55 minutes each under this sharing, and the analysis adds up to
+more than 70 minutes of the 8 cores, so `.ci/run` took 72 minutes from
+start to end with ota1_step at 1e-4, and about 3000 s more analysis at 1e-5,
+above the 75 minutes allowed (signoff/pending, ci_time,
+and design notes 3.8).
 
 ## 4. Set-up and use
 
