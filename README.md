@@ -103,8 +103,8 @@ with reset held for more than two cycles after EN_BIAS.
 
 ## 3. Results
 
-The figures below come from a clean-clone `.ci/run` of this landing
-(`signoff run signoff/dolstep.toml`, 72 minutes from start to end), on the schematic with junction areas
+The figures below come from clean-clone `.ci/run`s of this landing
+(`signoff run signoff/dolstep.toml`), on the schematic with junction areas
 and estimated wire loads, with the first OTA's comparator drawn and
 simulated from its capacitance-only extraction in every bench. pulse_driver4
 is drawn but still simulated from its schematic (design notes 3.15), so no
@@ -113,8 +113,8 @@ carries its own reltol (design notes 2.1).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ota1_done_time | ≤ 110 | ns | 81.1 | 116.6 | 47.7 | missed at ss_cold (reltol 1e-4, see below) |
-| ota1_residual | ≤ 0.6 | mV | 0.397 | 0.290 | 0.891 | missed at ff_hot (reltol 1e-4, see below) |
+| ota1_done_time | ≤ 110 | ns | 88.7 | 125 (3 of 5 steps without DONE) | 43.7 | missed at ss_cold |
+| ota1_residual | ≤ 0.6 | mV | 0.399 | 0.259 | 0.896 | missed at ff_hot |
 | dc_reconstruction | ≤ 6 | mV | 0.34 | 0.13 | 0.30 | met |
 | main_dc_every_corner | ≤ 6 | mV | 0.03 | 0.23 | 0.10 | met |
 | main_sine_typical | ≤ 6 | mV | 0.41 | | | met |
@@ -137,9 +137,10 @@ carries its own reltol (design notes 2.1).
 In the modulator runs at ss_cold DONE1 is missed in 4 of 16 integrations
 (latest DONE1 124.5 ns in modulator_dc and 119.1 ns in modulator_neg), and
 the reconstruction still holds, because it uses the charge left on Ci1. The
-ota1 rows are open (signoff/pending). That run had ota1_step at reltol 1e-4,
-and the deck has since gone back to 1e-5 (design notes 3.13), with the other
-benches unchanged. The planted circuit fault (bias
+ota1 rows are open (signoff/pending). Their figures are from the last
+clean-clone `.ci/run`, with ota1_step at reltol 1e-5. The other figures are
+from the run before it, on the same circuits and benches with ota1_step at
+1e-4 (81.1 / 116.6 / 47.7 ns and 0.397 / 0.290 / 0.891 mV there). The planted circuit fault (bias
 replica diode ten times too wide) is caught by finest_step_direction.
 
 The comparator configuration (signoff/comparator.toml) ends in SIGNOFF PASS
@@ -168,11 +169,12 @@ The wakeup crossings were run before the final sizes of the pulse_driver2
 level-1 cell (design notes 3.7).
 
 The analysis time of each run is given in seconds in the following table,
-with eight runs sharing the 8 cores.
+with eight runs sharing the 8 cores. The ota1_step times are from the last
+run and the others from the run before it.
 
 | Bench | reltol | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_step | 1e-4 | 1138 | 1196 | 793 |
+| ota1_step | 1e-5 | 1600 | 1786 | 939 |
 | offset (each of 30) | 1e-4 | 98 to 259 | | |
 | cm_step | 3e-4 | 838 | 915 | 621 |
 | modulator_dc | 1e-4 | 3178 | 3242 | 1806 |
