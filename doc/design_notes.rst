@@ -725,8 +725,10 @@ These runs were made before the change of the pulse_driver2 level-1 cell
 (3.7), which loads the first integrator through the second in the slice
 fixture. With the current circuits the clean-clone run of 3.8 (reltol 1e-4)
 read done_ns = 81.1, 116.6 and 47.7 ns and residual_mv = 0.397, 0.290 and
-0.891 mV at tt, ss_cold and ff_hot, so ff_hot misses the residual row at
-both tolerances.
+0.891 mV at tt, ss_cold and ff_hot, and the last clean-clone run at 1e-5
+read 88.7 ns, 125 ns (three of five steps without DONE) and 43.7 ns, and
+0.399, 0.259 and 0.896 mV, so ff_hot misses the residual row at both
+tolerances.
 
 A run at ss_cold that recorded the comparator outputs and amplitude codes
 (reltol 1e-4, preamp bias doubled as below) shows the cause. Each
