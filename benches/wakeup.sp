@@ -7,9 +7,11 @@
 vin_p     vin_p 0 {vcm}
 vin_n     vin_n 0 {vcm}
 
-* After a long power-down the CMFB sink bias may have leaked to ground. The
-* run starts it there, so the reset's replica preset has to restore it.
-.ic v(xdut.xint1.xota.vbn_cm)=0 v(xdut.xint2.xota.vbn_cm)=0
+* After a long power-down the CMFB sink bias may have leaked to ground, or
+* sit high after a supply glitch. The run starts it at ground, or at VDD
+* with sink_start_high = 1, so the reset's replica preset has to restore it.
+.param sink_start_high = 0
+.ic v(xdut.xint1.xota.vbn_cm)={sink_start_high*vdd} v(xdut.xint2.xota.vbn_cm)={sink_start_high*vdd}
 
 * nodes the figures need, so that the run keeps no other vectors
 .save i(vdd) v(xdut.vo1p) v(xdut.vo1n) v(xdut.vo2p) v(xdut.vo2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn)

@@ -278,7 +278,7 @@ Deck                    reltol    Reason
 ======================  ========  ==========================================================================
 ota1_step               1e-5      residual at ff_hot 0.498 mV at 1e-4 and 0.896 mV at 1e-5 (3.13)
 finest_step             1e-5      smallest step at tt moved 0.012 mV from 1e-4 to 1e-5
-offset                  1e-4      a sample moved by up to 1.8 mV at 1e-3, the row's margin
+offset                  3e-4      a sample moved by at most 0.11 mV from 1e-4 to 3e-4 (2.8)
 cm_step                 3e-4      1e-3 read 4.3 mV off at tt, near the 5 mV bound, at tt alone
 modulator_dc            1e-4      recon_error_mv at ss_cold moved 1.7 mV from 3e-4 to 1e-4 (3.16)
 modulator_neg           1e-4      recon_error_mv at ss_cold moved 2.7 mV from 3e-4 to 1e-4
@@ -468,6 +468,31 @@ sign-off run's sharing, and modulator_sine ends after about 65 minutes, so
 no whole ``signoff run`` was made at these tolerances. Each bench's
 ``minutes`` in the sign-off configuration covers its slowest corner at the
 sign-off run's sharing with some margin.
+
+2.8 Offset tolerance
+--------------------
+
+The offset deck was run at tt with ``signoff sim`` (schematic, drawn
+comparator extracted) on the first mismatch samples at three tolerances,
+two or three runs sharing the machine with five others. Samples 2 and 4 at
+1e-4 ended without a figure, because their ngspice processes were stopped
+from outside, so three samples have all three tolerances. The figures are
+given in the following table.
+
+======  ===============  ===============  ===============  ==================
+Sample  1e-4 (mV)        3e-4 (mV)        1e-3 (mV)        Analysis (s)
+======  ===============  ===============  ===============  ==================
+1       -2.344           -2.450           -3.025           302 / 251 / 131
+2                        -2.488           -1.383           - / 264 / 191
+3       0.967            0.985            0.746            408 / 265 / 156
+4                        -11.479          -11.958          - / 236 / 170
+5       7.546            7.634                             371 / 179 / -
+======  ===============  ===============  ===============  ==================
+
+From 1e-4 to 3e-4 a sample moves by at most 0.11 mV, against 0.85 mV, a
+tenth of the margin of the last 3-sigma figure (-15.5 mV against 24 mV). At
+1e-3 samples move by up to 1.1 mV. The deck runs at 3e-4, which saves about
+a third of its analysis time against 1e-4.
 
 3. Driver, common-mode reference and switches at the corners
 ============================================================
