@@ -830,6 +830,49 @@ driver's schematic, and the drawn cell is not yet put back into the
 benches. A larger ramp capacitor in the schematic would make the pulse
 width depend less on wiring.
 
+The ramp capacitors were then enlarged, with the starve devices MPSTVP and
+MPSTVN widened in proportion to keep the pulse width, and MPRMPP and MPRMPN
+widened from 0.42 to 0.84 um because at 0.42 um they raised the ss_cold step
+by 3%. Each size was run on the schematic (``signoff sim signoff/dolstep.toml
+finest_step``, the 2 and 3 um sizes set in the netlist of the driver) and
+drawn and extracted (``signoff run signoff/pulse_driver4.toml``, schematic
+bias). The figures are given in the following table, as smallest to largest
+step in mV, with the largest spread of the three corners and the wiring
+capacitance of ramp_p and ramp_n read from the extracted netlist.
+
+=============  ========  =========  =============  =============  =============  ==========  ===========
+Ramp MIM       MPSTV W   View       tt             ss_cold        ff_hot         Spread (%)  Wiring (fF)
+=============  ========  =========  =============  =============  =============  ==========  ===========
+1 x 1 um       2 um      schematic  0.229 - 0.245  0.294 - 0.317  0.179 - 0.191  7.6
+1 x 1 um       2 um      extracted  0.277 - 0.305  0.381 - 0.431  0.251 - 0.290  8.9         7.4 / 6.7
+1.8 x 1.8 um   4.5 um    schematic  0.223 - 0.238  0.291 - 0.315  0.169 - 0.181  7.6
+1.8 x 1.8 um   4.5 um    extracted  0.181 - 0.195  0.232 - 0.282  0.157 - 0.178  9.0         6.6 / 7.7
+2 x 2 um       5.2 um    schematic  0.224 - 0.239  0.295 - 0.318  0.170 - 0.181  7.6
+2 x 2 um       5.2 um    extracted  0.178 - 0.195  0.238 - 0.278  0.150 - 0.177  8.9         6.6 / 7.8
+3 x 3 um       10 um     schematic  0.226 - 0.241  0.303 - 0.328  0.171 - 0.182  7.7
+3 x 3 um       10 um     extracted  0.138 - 0.157  0.191 - 0.226  0.107 - 0.129  9.0         7.3 / 8.1
+=============  ========  =========  =============  =============  =============  ==========  ===========
+
+The 1.8 um capacitors with a 4.5 um starve device (drawn as two fingers of
+2.25 um) are kept. They meet 0.15 to 0.32 mV in both views at every corner,
+with the smallest extracted step at ff_hot 4% above 0.15 mV and the largest
+schematic step at ss_cold 2% below 0.32 mV. The 2 um size misses 0.15 mV at
+ff_hot (0.1498 mV). The drawn driver takes 2693 um2.
+
+The larger capacitors did not make the extracted step follow the schematic.
+The schematic step carries charge from the overshoot of the level-3 steering
+gates (gsnk_out_p3 reaches 1.16 V against a 0.9 V VCM), which the 6 to 7 fF
+of wiring on those gates removes in the drawn cell. That loss is
+multiplicative, so that the extracted step of the 3 um capacitors reads 0.62
+times the schematic one, and without the wiring of gsnk_out_p3 and
+gsnk_out_n3 it reads 0.376 mV at tt. With the 3 um capacitors the extracted
+steps span a ratio of 2.1 from ss_cold to ff_hot, so no starve current puts
+both views between 0.15 and 0.32 mV. The 1.8 um size is where the ramp
+wiring offsets this loss. Its pulse width still follows the ramp wiring,
+because removing that wiring from the extracted driver at tt lowers the
+smallest step from 0.181 to 0.063 mV. A stronger pull-up of the level-3
+steering gates would let a larger ramp capacitor be used.
+
 3.16 Tolerance of the whole-core decks
 --------------------------------------
 

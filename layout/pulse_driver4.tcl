@@ -75,9 +75,9 @@ proc oneshot_p {x cmp} {
         [d MPRST${x}B  pfet_01v8 0.84 0.15 [list pulse_$x mid_rst$x]    pulse_b_$x] \
         [d MPRST${x}A  pfet_01v8 0.84 0.15 [list mid_rst$x VDD]         reset_$x] \
         [d MPDLY${x}   pfet_01v8 0.84 0.15 [list VDD delay_in_$x]       pulse_$x] \
-        [d MPRMP${x}   pfet_01v8 0.42 0.15 [list starve_$x ramp_$x]     delay_in_$x] \
+        [d MPRMP${x}   pfet_01v8 0.84 0.15 [list starve_$x ramp_$x]     delay_in_$x] \
         [d MPSQA${x}   pfet_01v8 0.84 0.15 [list VDD ramp_b_$x]         ramp_$x] \
-        [d MPSTV${x}   pfet_01v8 2.00 0.50 [list VDD starve_$x]         vbp_delay] \
+        [d MPSTV${x}   pfet_01v8 2.25 0.50 [list VDD starve_$x VDD] vbp_delay] \
         [d MPSQB${x}   pfet_01v8 0.84 0.15 [list VDD reset_$x]          ramp_b_$x] \
         [d MPBFA${x}   pfet_01v8 1.68 0.15 [list pulse_n_$x VDD]        pulse_$x] \
         [d MPBFB${x}   pfet_01v8 3.36 0.15 [list VDD fire_$x]           pulse_n_$x]]
@@ -235,7 +235,7 @@ proc pad_top {type w} {return [expr {$w + [gate_gap $type] + 0.115}]}
 
 # The N one-shot of r1 moves right by the starve device that r2 holds, so
 # the two halves of each one-shot stack and the ramp nodes stay short.
-set pad_after [list MNBFBp [expr {2 * [half_width 0.50 1] + $gap_dev}]]
+set pad_after [list MNBFBp [expr {2 * [half_width 0.50 2] + $gap_dev}]]
 
 # ---------------------------------------------------------------- placement
 # x of every device and tap, and the points each row leaves on its channels
@@ -289,13 +289,13 @@ foreach {row segments} $rows {
 # ---------------------------------------------------------------- capacitors and resistor
 # The top row holds the delay resistor and the MIM capacitors. Each plate
 # drops to the first channel on a metal3 lane of its own.
-# A ramp capacitor of 1 um2 sets the pulse width, and the finest step
-# follows every femtofarad on its node. Each is therefore centred over the
-# devices of its own one-shot, and the larger capacitors fill the gaps.
+# The ramp capacitors set the pulse width, and their wiring adds to it.
+# Each is therefore centred over the devices of its own one-shot, and the
+# larger capacitors fill the gaps.
 set cap_row {
-    XCRMPP 1 1 ramp_p    VSS {r1,MNRMPp r1,MNSQAp}
+    XCRMPP 1.8 1.8 ramp_p    VSS {r1,MNRMPp r1,MNSQAp}
     XCDLY  6 6 vbp_delay VDD {}
-    XCRMPN 1 1 ramp_n    VSS {r1,MNRMPn r1,MNSQAn}
+    XCRMPN 1.8 1.8 ramp_n    VSS {r1,MNRMPn r1,MNSQAn}
     XCVBP  6 6 VBP       VDD {}
 }
 set res_l   8.45

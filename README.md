@@ -147,10 +147,11 @@ The comparator configuration (signoff/comparator.toml) ends in SIGNOFF PASS
 with zero DRC markers, an LVS match and its planted layout fault caught. Its
 area is 1500 µm². The pulse_driver4 configuration (signoff/pulse_driver4.toml)
 passes DRC and LVS and ends in SIGNOFF OPEN, because its bench also needs the
-bias cell, which is not drawn. The extracted driver with the schematic bias
-gives a finest step of 0.277 to 0.305 mV at tt, 0.381 to 0.431 mV at ss_cold
-and 0.251 to 0.290 mV at ff_hot, above the 0.35 mV row at ss_cold, so the
-drawn driver is not yet put back into the benches. Its area is 2761 µm².
+bias cell, which is not drawn. With 1.8 µm ramp capacitors the extracted
+driver with the schematic bias gives a finest step of 0.181 to 0.195 mV at
+tt, 0.232 to 0.282 mV at ss_cold and 0.157 to 0.178 mV at ff_hot (design
+notes 3.15). The drawn driver is not yet put back into the benches. Its area
+is 2693 µm².
 Both layouts are drawn by layout/*.tcl, and their plots
 (doc/comparator_layout.png, doc/pulse_driver4_layout.png) by
 tools/layout_png.py.
