@@ -898,6 +898,29 @@ because removing that wiring from the extracted driver at tt lowers the
 smallest step from 0.181 to 0.063 mV. A stronger pull-up of the level-3
 steering gates would let a larger ramp capacitor be used.
 
+The driver now has a testbench of its own (benches/finest_step_driver.sp),
+in which ideal sources hold VBP and VREF_CM where the bias cell settles in
+finest_step at each corner. The extracted driver meets both finest-step rows
+in ``signoff run signoff/pulse_driver4.toml``, with the figures given in the
+following table.
+
+=========  ==================  =================  ==========
+Corner     Smallest step (mV)  Largest step (mV)  Spread (%)
+=========  ==================  =================  ==========
+tt         0.181               0.195              7.5
+ss_cold    0.244               0.282              8.9
+ff_hot     0.157               0.177              6.5
+=========  ==================  =================  ==========
+
+Every figure is within 0.5% of finest_step with the schematic bias cell,
+except the smallest step at ss_cold (0.244 against 0.232 mV). In scratch
+``signoff sim`` runs of both decks at ss_cold on the extracted driver, the
+CMP_N pulse puts 9.9 aC (0.013 mV at Vg1) on OUTP from ideal sources and none
+with the bias cell, at reltol 1e-5 and 1e-6 alike. Neither a VBP source
+referred to VDD nor 20 kOhm in series with both sources removes the
+difference, which therefore comes from the bias cell's own response to the
+pulse.
+
 3.16 Tolerance of the whole-core decks
 --------------------------------------
 

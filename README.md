@@ -146,10 +146,11 @@ replica diode ten times too wide) is caught by finest_step_direction.
 The comparator configuration (signoff/comparator.toml) ends in SIGNOFF PASS
 with zero DRC markers, an LVS match and its planted layout fault caught. Its
 area is 1500 µm². The pulse_driver4 configuration (signoff/pulse_driver4.toml)
-passes DRC and LVS and ends in SIGNOFF OPEN, because its bench also needs the
-bias cell, which is not drawn. With 1.8 µm ramp capacitors the extracted
-driver with the schematic bias gives a finest step of 0.181 to 0.195 mV at
-tt, 0.232 to 0.282 mV at ss_cold and 0.157 to 0.178 mV at ff_hot (design
+ends in SIGNOFF PASS with DRC clean, an LVS match and both finest-step rows
+met. Its testbench (benches/finest_step_driver.sp) holds the extracted driver
+alone, with VBP and VREF_CM set by voltage sources at the bias cell's
+operating point for each corner. The finest step reads 0.181 to 0.195 mV at
+tt, 0.244 to 0.282 mV at ss_cold and 0.157 to 0.177 mV at ff_hot (design
 notes 3.15). The drawn driver is not yet put back into the benches. Its area
 is 2693 µm².
 Both layouts are drawn by layout/*.tcl, and their plots
