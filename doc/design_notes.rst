@@ -494,6 +494,17 @@ tenth of the margin of the last 3-sigma figure (-15.5 mV against 24 mV). At
 1e-3 samples move by up to 1.1 mV. The deck runs at 3e-4, which saves about
 a third of its analysis time against 1e-4.
 
+2.9 Whole-core decks at 1e-3
+----------------------------
+
+modulator_dc was rerun at tt at reltol 1e-3 (``signoff sim``, schematic
+driver, drawn comparator extracted, eight runs sharing the machine). It read
+recon_error_mv = 0.301, v2_track_mv = 12.87 and one loop error in 2010 s,
+against 0.344 mV, 8.95 mV and none at 1e-4 (3.16). loop_decisions_dc would
+fail at 1e-3, so no whole-core deck runs that loose, modulator_sine stays at
+3e-4 and the DC decks at 1e-4. A repeat of the modulator_neg run at ss_cold
+at 3e-4 gave the same 2.118 mV as in 3.16.
+
 3. Driver, common-mode reference and switches at the corners
 ============================================================
 
@@ -921,6 +932,48 @@ referred to VDD nor 20 kOhm in series with both sources removes the
 difference, which therefore comes from the bias cell's own response to the
 pulse.
 
+With the drawn driver extracted in signoff/dolstep.toml as well, finest_step
+met its three rows (``signoff sim``, 0.156 to 0.282 mV, spread up to 8.98%),
+but ota1_step at reltol 1e-4 (``signoff sim``, comparator and driver both
+extracted) read DONE1 at 111.0 ns with a 1.129 mV residual at ff_hot,
+against 41.8 ns and 0.498 mV with the driver's schematic, and at ss_cold one
+step ended without DONE1, so that the post step stopped and gave no figure.
+The extracted finest step is about a fifth smaller than the schematic one,
+and the coarse levels share the same one-shots, so more pulses are needed
+per step, but that alone does not account for a DONE time nearly three
+times as long.
+
+The step of each level was then measured with a scratch copy of
+benches/finest_step_driver.sp in which the three drivers fire levels 0, 1
+and 2 with both outputs at VCM (``signoff sim signoff/pulse_driver4.toml``,
+extracted and with ``--schematic``, reltol 1e-5). The steps referred to Vg1,
+CMP_P and CMP_N pulses averaged, are given in the following table.
+
+=========  ==========  ================  ================  ================
+Corner     View        Level 0 (mV)      Level 1 (mV)      Level 2 (mV)
+=========  ==========  ================  ================  ================
+tt         schematic   150.4             18.28             2.03
+tt         extracted   323.0             46.34             3.16
+ss_cold    schematic   191.6             22.13             2.24
+ss_cold    extracted   382.7             49.54             2.48
+ff_hot     schematic   136.9             16.60             1.75
+ff_hot     extracted   314.2             46.71             3.35
+=========  ==========  ================  ================  ================
+
+The drawn coarse cells deliver two to two and a half times their schematic
+charge, while the finest level delivers about 0.8 times. The step ratio
+between levels 1 and 2 grows from about 9 to 14 to 20, and between levels 2
+and 3 from about 9 to 10 to 20, so after each zero crossing the next level walks
+back with up to twice as many pulses, which matches the longer DONE times.
+The drain-switched coarse cells leave their drain nodes at the rail between
+pulses and dump that node's charge into the output with each pulse (3.1),
+so wiring on the nodes between each current device and its drain switch is
+the likely cause. This was not confirmed by removing that wiring from the
+extracted netlist. Abutting each current device and its switch so that
+they share a diffusion, or scaling the coarse cells for the drawn charge,
+would be the next steps. The whole-core benches therefore keep the driver's
+schematic, and the drawn driver is signed off alone.
+
 3.16 Tolerance of the whole-core decks
 --------------------------------------
 
@@ -947,3 +1000,26 @@ tt modulator_dc agrees within 0.003 mV and 1.0 mV, within a tenth of the
 margins, and modulator_sine, whose row is judged at tt alone, runs at 3e-4
 (window_error_mv 0.412 mV in the run of 3.8).
 
+
+3.17 Wake-up at the crossings with the final level-1 cell
+---------------------------------------------------------
+
+The wakeup bench was run at the three crossing corners of
+crossings/crossings.toml (``signoff sim``, with the drawn comparator and
+pulse_driver4 both extracted, three runs sharing the machine with five
+others). Wake-up does not depend on the driver's pulses, because the drivers
+are idle until the reset is released. The figures are given in the
+following table.
+
+========================  ============  ============  ============  ==========  ============
+Crossing                  vo1_cm (V)    vo2_cm (V)    vg1_cm (V)    pd (uA)     Analysis (s)
+========================  ============  ============  ============  ==========  ============
+ff, 1.62 V, 125 C, low    0.882         0.863         0.623         4.63        514
+ss, 1.62 V, -40 C, low    0.845         0.878         0.579         0.066       718
+ff, 1.98 V, 125 C, high   0.894         0.848         0.622         8.67        538
+========================  ============  ============  ============  ==========  ============
+
+Every figure meets its row (0.8 to 1.0 V, 0.55 to 0.65 V and 10 uA). The
+runs took up to 718 s with eight runs on the machine, above the 10 minute
+limit that the bench had, which is now 20 minutes. ota1_step and cm_step
+were not run at the crossings with the current circuits.

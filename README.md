@@ -151,24 +151,31 @@ met. Its testbench (benches/finest_step_driver.sp) holds the extracted driver
 alone, with VBP and VREF_CM set by voltage sources at the bias cell's
 operating point for each corner. The finest step reads 0.181 to 0.195 mV at
 tt, 0.244 to 0.282 mV at ss_cold and 0.157 to 0.177 mV at ff_hot (design
-notes 3.15). The drawn driver is not yet put back into the benches. Its area
-is 2693 µm².
+notes 3.15). Its area is 2693 µm². Put back into ota1_step (reltol 1e-4,
+`signoff sim`), the extracted driver gave DONE1 at 111 ns with a 1.13 mV
+residual at ff_hot and a step without DONE1 at ss_cold, against 41.8 ns and
+0.50 mV with its schematic. Its coarse levels deliver two to two and a half
+times their schematic charge, which stretches the staircase, so the
+whole-core benches keep the driver's schematic until the drawn coarse cells
+match it (signoff/pending, layout_pulse_driver4).
 Both layouts are drawn by layout/*.tcl, and their plots
 (doc/comparator_layout.png, doc/pulse_driver4_layout.png) by
 tools/layout_png.py.
 
-The crossing runs (`make crossings`, signoff sim) gave these figures. The
-wakeup figures are the second output common mode. ota1_step and cm_step
-were not run at the crossings with the current circuits.
+The crossing runs (`make crossings`, signoff sim) gave these figures.
+ota1_step and cm_step were not run at the crossings with the current
+circuits.
 
 | Bench | ff, 1.62 V, 125 C, passives low | ss, 1.62 V, -40 C, passives low | ff, 1.98 V, 125 C, passives high |
 |---|---|---|---|
 | comparator_offset | -0.102 mV | -0.046 mV | -0.057 mV |
 | finest_step (min / max) | 0.182 / 0.194 mV | 0.250 / 0.269 mV | 0.216 / 0.231 mV |
-| wakeup (vo2_cm_v) | 0.871 V | 0.878 V | 0.863 V |
+| wakeup (vo1 / vo2 / vg1 common mode) | 0.882 / 0.863 / 0.623 V | 0.845 / 0.878 / 0.579 V | 0.894 / 0.848 / 0.622 V |
+| wakeup (power-down current) | 4.63 µA | 0.066 µA | 8.67 µA |
 
-The wakeup crossings were run before the final sizes of the pulse_driver2
-level-1 cell (design notes 3.7).
+The finest_step crossings were run with the driver's first ramp capacitors,
+and the wakeup crossings with the final cells and both drawn cells extracted
+(design notes 3.17).
 
 The analysis time of each run is given in seconds in the following table,
 with eight runs sharing the 8 cores. The ota1_step times are from the last
