@@ -588,8 +588,8 @@ tgate_lvt (LVT NMOS 4/0.15, LVT PMOS 12/0.35), which reads 2.0 kOhm at 0.9 V,
 0.47 kOhm at 0.6 V and 0.64 kOhm at 1.2 V at ss_cold, and the CMFB's
 switches are LVT too. The Vg-side switches at 0.6 V stay on kit devices.
 
-3.6 Residual at ff_hot with the extracted comparator (open)
------------------------------------------------------------
+3.6 Residual at ff_hot with the extracted comparator
+----------------------------------------------------
 
 In the last ``signoff run`` (schematic with the drawn comparator extracted,
 ota1_step at reltol 1e-5) ota1_step read a 0.98 mV residual at ff_hot, against
@@ -603,6 +603,15 @@ so decisions are taken about 1 mV from zero with the ready wait of about
 settled within the wait is suspected. Not confirmed by a run yet. At tt and
 ss_cold the same deck did not finish within its 45 minutes, with eight runs
 and three crossing runs sharing the 8 cores.
+
+With the 1.8 um ramp capacitors of 3.15 in the driver's schematic, a
+clean-clone ``.ci/run`` (stopped later for time, 3.18) read a 0.560 mV
+residual and DONE1 at 43.6 ns at ff_hot with ota1_step at 1e-5, against
+0.896 mV with the 1 um capacitors. The new one-shots make every level about
+3 to 5% smaller on the schematic. The residual now meets the 0.6 mV row,
+with little room, and the suspected late decision was not examined further.
+The scratch changes prepared for it (a longer ready wait in ota_control4
+and a 1.5 times larger preamp bias) were not run.
 
 3.7 Second output common mode low at wake-up
 ---------------------------------------------
@@ -1023,3 +1032,26 @@ Every figure meets its row (0.8 to 1.0 V, 0.55 to 0.65 V and 10 uA). The
 runs took up to 718 s with eight runs on the machine, above the 10 minute
 limit that the bench had, which is now 20 minutes. ota1_step and cm_step
 were not run at the crossings with the current circuits.
+
+3.18 Run time on a slower machine
+---------------------------------
+
+On the day of this landing the machine ran the same decks about twice as
+slowly as before. finest_step at tt, from the earlier landing's netlists,
+took 26 s alone, against 13 to 15 s with five to eight runs sharing the
+machine earlier. A clean-clone ``.ci/run`` was stopped after 55 minutes,
+when ota1_step at ff_hot had taken 2508 s (939 s in the run of 3.8) and
+every other first run was still going. The new one-shots of 3.15 account for
+part of it, because finest_step at tt took 70 s with them against 56 s with
+the earlier ones, both runs sharing the machine.
+
+Two changes follow. ``signoff run`` starts runs in the order of the rows
+and hands out as many run slots as it is given cores, so with eight slots
+the slow sine, the tenth run and the longest, waited for two runs to end
+before it started, and its end set the length of the whole check. ``.ci/run``
+now gives the whole core ten slots, so that the sine starts at once and the
+eight cores are shared among ten runs for its first hour. The bench limits
+in signoff/dolstep.toml were raised to cover runs twice as slow (150
+minutes for the sine, 130 for the DC decks), because a run stopped at its
+limit gives no figure and fails its rows. The limits stop runs, and judge
+no figure.

@@ -107,8 +107,10 @@ The figures below come from clean-clone `.ci/run`s of this landing
 (`signoff run signoff/dolstep.toml`), on the schematic with junction areas
 and estimated wire loads, with the first OTA's comparator drawn and
 simulated from its capacitance-only extraction in every bench. pulse_driver4
-is drawn but still simulated from its schematic (design notes 3.15), so no
-figure comes from a fully extracted core, and none from a model. Each deck
+is drawn and signed off alone, but the whole-core benches still simulate its
+schematic, because its drawn coarse levels deliver more than twice their
+schematic charge (design notes 3.15). No figure comes from a fully extracted
+core, and none from a model. Each deck
 carries its own reltol (design notes 2.1).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
