@@ -1051,7 +1051,30 @@ the slow sine, the tenth run and the longest, waited for two runs to end
 before it started, and its end set the length of the whole check. ``.ci/run``
 now gives the whole core ten slots, so that the sine starts at once and the
 eight cores are shared among ten runs for its first hour. The bench limits
-in signoff/dolstep.toml were raised to cover runs twice as slow (150
-minutes for the sine, 130 for the DC decks), because a run stopped at its
-limit gives no figure and fails its rows. The limits stop runs, and judge
-no figure.
+in signoff/dolstep.toml were raised, because a run stopped at its limit
+gives no figure and fails its rows. The limits stop runs, and judge no
+figure.
+
+A clean-clone ``.ci/run`` with the ten slots was then started at 02:43 on
+the slow machine. The analysis times of its runs are given in seconds in the
+following table, with ten runs sharing the 8 cores.
+
+=================  =======  ======  ========  ======
+Bench              reltol   tt      ss_cold   ff_hot
+=================  =======  ======  ========  ======
+ota1_step          1e-5     4723    5808      2862
+modulator_dc       1e-4     6857    (a)       3734
+modulator_neg      1e-4     6310    6938      3776
+offset (each)      3e-4     (b)
+finest_step        1e-5     75      59        63
+wakeup             1e-3     831               551
+=================  =======  ======  ========  ======
+
+(a) still running after 5640 s of analysis, 119 minutes into the run, with
+130 minutes as the deck's limit in that run. modulator_sine and cm_step
+were also still running then. The limits are now 180 minutes for the DC
+decks, 200 for the sine and 150 for ota1_step. On this machine the whole
+check needs well over the two hours that CI allows, so no clean-clone
+``.ci/run`` of this landing finished.
+
+(b) 253 to 464 s for each of the 30 samples.

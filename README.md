@@ -115,91 +115,67 @@ carries its own reltol (design notes 2.1).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ota1_done_time | ≤ 110 | ns | 88.7 | 125 (3 of 5 steps without DONE) | 43.7 | missed at ss_cold |
-| ota1_residual | ≤ 0.6 | mV | 0.399 | 0.259 | 0.896 | missed at ff_hot |
-| dc_reconstruction | ≤ 6 | mV | 0.34 | 0.13 | 0.30 | met |
-| main_dc_every_corner | ≤ 6 | mV | 0.03 | 0.23 | 0.10 | met |
-| main_sine_typical | ≤ 6 | mV | 0.41 | | | met |
-| input_offset (3σ of 30 samples) | ±24 | mV | -15.5 | | | met |
-| power | ≤ 0.8 | mW | 0.330 | | | met |
-| power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
-| cm_stability | ≤ 50 | mV | 18.8 | 19.1 | 14.0 | met |
-| second_integrator_dc | ≤ 30 | mV | 9.0 | 6.1 | 8.3 | met |
-| second_integrator_neg | ≤ 30 | mV | 11.8 | 11.2 | 6.6 | met |
-| loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
+| ota1_done_time | ≤ 110 | ns | 82.8 | 125 (1 of 5 steps without DONE) | 43.6 | missed at ss_cold |
+| ota1_residual | ≤ 0.6 | mV | 0.520 | 0.303 | 0.560 | met |
+| dc_reconstruction | ≤ 6 | mV | 0.33 | not finished (0.13 before) | 0.09 | met where run |
+| main_dc_every_corner | ≤ 6 | mV | 0.03 | 1.24 | 0.34 | met |
+| main_sine_typical | ≤ 6 | mV | not finished (0.41 before) | | | |
+| input_offset (3σ of 30 samples) | ±24 | mV | -15.7 | | | met |
+| power | ≤ 0.8 | mW | 0.325 | | | met |
+| power_down_current | ≤ 10 | µA | 0.088 | 0.066 before | 8.66 | met |
+| cm_stability | ≤ 50 | mV | 18.8 before | 19.1 before | 14.0 before | met before |
+| second_integrator_dc | ≤ 30 | mV | 8.9 | not finished (6.1 before) | 5.1 | met where run |
+| second_integrator_neg | ≤ 30 | mV | 11.8 | 7.5 | 5.9 | met |
+| loop_decisions_dc | 0 | | 0 | not finished (0 before) | 0 | met where run |
 | loop_decisions_neg | 0 | | 0 | 0 | 0 | met |
-| finest_step_direction | ≥ 0.1 | mV | 0.229 | 0.294 | 0.179 | met |
-| finest_step_size | ≤ 0.35 | mV | 0.245 | 0.317 | 0.191 | met |
-| finest_step_dumped | ≤ 10 | % | 6.5 | 7.6 | 6.4 | met |
-| wake_cm_first | 0.8 to 1.0 | V | 0.880 | 0.861 | 0.910 | met |
-| wake_cm_second | 0.8 to 1.0 | V | 0.854 | 0.875 | 0.847 | met |
-| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.596 | 0.576 | 0.623 | met |
+| finest_step_direction | ≥ 0.1 | mV | 0.223 | 0.291 | 0.169 | met |
+| finest_step_size | ≤ 0.35 | mV | 0.238 | 0.315 | 0.181 | met |
+| finest_step_dumped | ≤ 10 | % | 6.4 | 7.6 | 6.4 | met |
+| wake_cm_first | 0.8 to 1.0 | V | 0.869 | 0.861 before | 0.925 | met |
+| wake_cm_second | 0.8 to 1.0 | V | 0.853 | 0.875 before | 0.837 | met |
+| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.586 | 0.576 before | 0.634 | met |
 | comparator_offset (comparator.toml) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met, extracted |
 
-In the modulator runs at ss_cold DONE1 is missed in 4 of 16 integrations
-(latest DONE1 124.5 ns in modulator_dc and 119.1 ns in modulator_neg), and
-the reconstruction still holds, because it uses the charge left on Ci1. The
-ota1 rows are open (signoff/pending). Their figures are from the last
-clean-clone `.ci/run`, with ota1_step at reltol 1e-5. The other figures are
-from the run before it, on the same circuits and benches with ota1_step at
-1e-4 (81.1 / 116.6 / 47.7 ns and 0.397 / 0.290 / 0.891 mV there). The planted circuit fault (bias
-replica diode ten times too wide) is caught by finest_step_direction.
-
-The comparator configuration (signoff/comparator.toml) ends in SIGNOFF PASS
-with zero DRC markers, an LVS match and its planted layout fault caught. Its
-area is 1500 µm². The pulse_driver4 configuration (signoff/pulse_driver4.toml)
-ends in SIGNOFF PASS with DRC clean, an LVS match and both finest-step rows
-met. Its testbench (benches/finest_step_driver.sp) holds the extracted driver
-alone, with VBP and VREF_CM set by voltage sources at the bias cell's
-operating point for each corner. The finest step reads 0.181 to 0.195 mV at
-tt, 0.244 to 0.282 mV at ss_cold and 0.157 to 0.177 mV at ff_hot (design
-notes 3.15). Its area is 2693 µm². Put back into ota1_step (reltol 1e-4,
-`signoff sim`), the extracted driver gave DONE1 at 111 ns with a 1.13 mV
-residual at ff_hot and a step without DONE1 at ss_cold, against 41.8 ns and
-0.50 mV with its schematic. Its coarse levels deliver two to two and a half
-times their schematic charge, which stretches the staircase, so the
-whole-core benches keep the driver's schematic until the drawn coarse cells
-match it (signoff/pending, layout_pulse_driver4).
-Both layouts are drawn by layout/*.tcl, and their plots
-(doc/comparator_layout.png, doc/pulse_driver4_layout.png) by
-tools/layout_png.py.
-
-The crossing runs (`make crossings`, signoff sim) gave these figures.
-ota1_step and cm_step were not run at the crossings with the current
-circuits.
-
-| Bench | ff, 1.62 V, 125 C, passives low | ss, 1.62 V, -40 C, passives low | ff, 1.98 V, 125 C, passives high |
-|---|---|---|---|
-| comparator_offset | -0.102 mV | -0.046 mV | -0.057 mV |
-| finest_step (min / max) | 0.182 / 0.194 mV | 0.250 / 0.269 mV | 0.216 / 0.231 mV |
-| wakeup (vo1 / vo2 / vg1 common mode) | 0.882 / 0.863 / 0.623 V | 0.845 / 0.878 / 0.579 V | 0.894 / 0.848 / 0.622 V |
-| wakeup (power-down current) | 4.63 µA | 0.066 µA | 8.67 µA |
+The figures come from the last clean-clone `.ci/run`, started on a day when
+the machine ran about twice as slowly as before (design notes 3.18). That
+run did not finish within this landing: modulator_dc at ss_cold,
+modulator_sine and cm_step were still running two hours after its start. Figures marked "before" are from the previous landing's run, on the
+same benches with the driver's first ramp capacitors. In the modulator runs
+at ss_cold DONE1 is missed in 5 of 16 integrations of modulator_neg (latest
+DONE1 124.8 ns), and the reconstruction still holds, because it uses the
+charge left on Ci1. ota1_done_time is open (signoff/pending). The planted
+circuit fault (bias replica diode ten times too wide) is caught by
+finest_step_direction in the previous landing's run.
 
 The finest_step crossings were run with the driver's first ramp capacitors,
 and the wakeup crossings with the final cells and both drawn cells extracted
 (design notes 3.17).
 
 The analysis time of each run is given in seconds in the following table,
-with eight runs sharing the 8 cores. The ota1_step times are from the last
-run and the others from the run before it.
+from the last clean-clone run (ten runs sharing the 8 cores on the slow
+day), with the previous landing's run (eight runs, normal speed) in
+parentheses.
 
 | Bench | reltol | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_step | 1e-5 | 1600 | 1786 | 939 |
-| offset (each of 30) | 1e-4 | 98 to 259 | | |
-| cm_step | 3e-4 | 838 | 915 | 621 |
-| modulator_dc | 1e-4 | 3178 | 3242 | 1806 |
-| modulator_neg | 1e-4 | 2846 | 3059 | 1370 |
-| modulator_sine | 3e-4 | 3050 | | |
-| wakeup | 1e-3 | 260 | 254 | 182 |
-| finest_step | 1e-5 | 13 | 12 | 12 |
+| ota1_step | 1e-5 | 4723 (1600) | 5808 (1786) | 2862 (939) |
+| offset (each of 30) | 3e-4 | 253 to 464 (98 to 259 at 1e-4) | | |
+| cm_step | 3e-4 | (838) | (915) | (621) |
+| modulator_dc | 1e-4 | 6857 (3178) | over 5640 (3242) | 3734 (1806) |
+| modulator_neg | 1e-4 | 6310 (2846) | 6938 (3059) | 3776 (1370) |
+| modulator_sine | 3e-4 | over 5700 (3050) | | |
+| wakeup | 1e-3 | 831 (260) | (254) | 551 (182) |
+| finest_step | 1e-5 | 75 (13) | 59 (12) | 63 (12) |
 
 The specification aims CI at 30 minutes. The converged whole-core decks
-take 20 to 55 minutes each under this sharing, and the analysis adds up to
-more than 70 minutes of the 8 cores, so `.ci/run` took 72 minutes from
-start to end with ota1_step at 1e-4, and about 3000 s more analysis at 1e-5,
-above the 75 minutes allowed (signoff/pending, ci_time,
-and design notes 3.8).
+take 25 to 55 minutes each at normal speed, and the analysis adds up to
+more than 70 minutes of the 8 cores. At normal speed `.ci/run` took 72
+minutes with ota1_step at 1e-4, and the longest path was ota1_step at tt
+followed by modulator_sine, which `signoff run` starts tenth. `.ci/run` now
+gives the whole core ten run slots, so that the sine starts at once, and
+runs the two drawn cells' configurations beside it. On the slow day the
+same check needed well over two hours. The run time stays open
+(signoff/pending, ci_time, and design notes 3.8 and 3.18).
 
 ## 4. Set-up and use
 
