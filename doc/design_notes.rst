@@ -1063,18 +1063,19 @@ following table, with ten runs sharing the 8 cores.
 Bench              reltol   tt      ss_cold   ff_hot
 =================  =======  ======  ========  ======
 ota1_step          1e-5     4723    5808      2862
-modulator_dc       1e-4     6857    (a)       3734
+modulator_dc       1e-4     6857    7240      3734
 modulator_neg      1e-4     6310    6938      3776
-offset (each)      3e-4     (b)
+modulator_sine     3e-4     7485
+offset (each)      3e-4     (a)
 finest_step        1e-5     75      59        63
-wakeup             1e-3     831               551
+wakeup             1e-3     831     818       551
 =================  =======  ======  ========  ======
 
-(a) still running after 5640 s of analysis, 119 minutes into the run, with
-130 minutes as the deck's limit in that run. modulator_sine and cm_step
-were also still running then. The limits are now 180 minutes for the DC
-decks, 200 for the sine and 150 for ota1_step. On this machine the whole
-check needs well over the two hours that CI allows, so no clean-clone
-``.ci/run`` of this landing finished.
+modulator_dc at ss_cold ended about two minutes before the 130 minute limit
+that the deck had in that run, and ota1_step at ss_cold about two minutes
+before its 100 minutes. The limits are now 180 minutes for the DC decks,
+200 for the sine and 150 for ota1_step. cm_step was still running 125
+minutes into the run, so on this machine the whole check needs more than
+the two hours that CI allows.
 
-(b) 253 to 464 s for each of the 30 samples.
+(a) 253 to 464 s for each of the 30 samples.

@@ -117,32 +117,31 @@ carries its own reltol (design notes 2.1).
 |---|---|---|---|---|---|---|
 | ota1_done_time | ≤ 110 | ns | 82.8 | 125 (1 of 5 steps without DONE) | 43.6 | missed at ss_cold |
 | ota1_residual | ≤ 0.6 | mV | 0.520 | 0.303 | 0.560 | met |
-| dc_reconstruction | ≤ 6 | mV | 0.33 | not finished (0.13 before) | 0.09 | met where run |
+| dc_reconstruction | ≤ 6 | mV | 0.33 | 0.57 | 0.09 | met |
 | main_dc_every_corner | ≤ 6 | mV | 0.03 | 1.24 | 0.34 | met |
-| main_sine_typical | ≤ 6 | mV | not finished (0.41 before) | | | |
+| main_sine_typical | ≤ 6 | mV | 0.39 | | | met |
 | input_offset (3σ of 30 samples) | ±24 | mV | -15.7 | | | met |
 | power | ≤ 0.8 | mW | 0.325 | | | met |
-| power_down_current | ≤ 10 | µA | 0.088 | 0.066 before | 8.66 | met |
+| power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
 | cm_stability | ≤ 50 | mV | 18.8 before | 19.1 before | 14.0 before | met before |
-| second_integrator_dc | ≤ 30 | mV | 8.9 | not finished (6.1 before) | 5.1 | met where run |
+| second_integrator_dc | ≤ 30 | mV | 8.9 | 8.5 | 5.1 | met |
 | second_integrator_neg | ≤ 30 | mV | 11.8 | 7.5 | 5.9 | met |
-| loop_decisions_dc | 0 | | 0 | not finished (0 before) | 0 | met where run |
+| loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
 | loop_decisions_neg | 0 | | 0 | 0 | 0 | met |
 | finest_step_direction | ≥ 0.1 | mV | 0.223 | 0.291 | 0.169 | met |
 | finest_step_size | ≤ 0.35 | mV | 0.238 | 0.315 | 0.181 | met |
 | finest_step_dumped | ≤ 10 | % | 6.4 | 7.6 | 6.4 | met |
-| wake_cm_first | 0.8 to 1.0 | V | 0.869 | 0.861 before | 0.925 | met |
-| wake_cm_second | 0.8 to 1.0 | V | 0.853 | 0.875 before | 0.837 | met |
-| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.586 | 0.576 before | 0.634 | met |
+| wake_cm_first | 0.8 to 1.0 | V | 0.869 | 0.871 | 0.925 | met |
+| wake_cm_second | 0.8 to 1.0 | V | 0.853 | 0.867 | 0.837 | met |
+| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.586 | 0.587 | 0.634 | met |
 | comparator_offset (comparator.toml) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met, extracted |
 
 The figures come from the last clean-clone `.ci/run`, started on a day when
 the machine ran about twice as slowly as before (design notes 3.18). That
-run did not finish within this landing: modulator_dc at ss_cold,
-modulator_sine and cm_step were still running two hours after its start. Figures marked "before" are from the previous landing's run, on the
+run took over two hours, with cm_step the last bench to end. Figures marked "before" are from the previous landing's run, on the
 same benches with the driver's first ramp capacitors. In the modulator runs
-at ss_cold DONE1 is missed in 5 of 16 integrations of modulator_neg (latest
-DONE1 124.8 ns), and the reconstruction still holds, because it uses the
+at ss_cold DONE1 is missed in 8 of 16 integrations of modulator_dc and 5 of
+16 of modulator_neg (latest DONE1 121.1 and 124.8 ns), and the reconstruction still holds, because it uses the
 charge left on Ci1. ota1_done_time is open (signoff/pending). The planted
 circuit fault (bias replica diode ten times too wide) is caught by
 finest_step_direction in the previous landing's run.
@@ -161,10 +160,10 @@ parentheses.
 | ota1_step | 1e-5 | 4723 (1600) | 5808 (1786) | 2862 (939) |
 | offset (each of 30) | 3e-4 | 253 to 464 (98 to 259 at 1e-4) | | |
 | cm_step | 3e-4 | (838) | (915) | (621) |
-| modulator_dc | 1e-4 | 6857 (3178) | over 5640 (3242) | 3734 (1806) |
+| modulator_dc | 1e-4 | 6857 (3178) | 7240 (3242) | 3734 (1806) |
 | modulator_neg | 1e-4 | 6310 (2846) | 6938 (3059) | 3776 (1370) |
-| modulator_sine | 3e-4 | over 5700 (3050) | | |
-| wakeup | 1e-3 | 831 (260) | (254) | 551 (182) |
+| modulator_sine | 3e-4 | 7485 (3050) | | |
+| wakeup | 1e-3 | 831 (260) | 818 (254) | 551 (182) |
 | finest_step | 1e-5 | 75 (13) | 59 (12) | 63 (12) |
 
 The specification aims CI at 30 minutes. The converged whole-core decks
