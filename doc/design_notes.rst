@@ -1074,8 +1074,9 @@ wakeup             1e-3     831     818       551
 modulator_dc at ss_cold ended about two minutes before the 130 minute limit
 that the deck had in that run, and ota1_step at ss_cold about two minutes
 before its 100 minutes. The limits are now 180 minutes for the DC decks,
-200 for the sine and 150 for ota1_step. cm_step was still running 125
-minutes into the run, so on this machine the whole check needs more than
-the two hours that CI allows.
+200 for the sine and 150 for ota1_step. cm_step ended last (1955, 2175
+and 1293 s), and the run ended after 143 minutes, green, with SIGNOFF PASS
+for both drawn cells and SIGNOFF OPEN for the whole core. On this machine
+speed the whole check needs more than the two hours that CI allows.
 
 (a) 253 to 464 s for each of the 30 samples.

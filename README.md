@@ -123,7 +123,7 @@ carries its own reltol (design notes 2.1).
 | input_offset (3σ of 30 samples) | ±24 | mV | -15.7 | | | met |
 | power | ≤ 0.8 | mW | 0.325 | | | met |
 | power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
-| cm_stability | ≤ 50 | mV | 18.8 before | 19.1 before | 14.0 before | met before |
+| cm_stability | ≤ 50 | mV | 18.3 | 18.6 | 18.7 | met |
 | second_integrator_dc | ≤ 30 | mV | 8.9 | 8.5 | 5.1 | met |
 | second_integrator_neg | ≤ 30 | mV | 11.8 | 7.5 | 5.9 | met |
 | loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
@@ -138,13 +138,15 @@ carries its own reltol (design notes 2.1).
 
 The figures come from the last clean-clone `.ci/run`, started on a day when
 the machine ran about twice as slowly as before (design notes 3.18). That
-run took over two hours, with cm_step the last bench to end. Figures marked "before" are from the previous landing's run, on the
+run ended green (SIGNOFF PASS for both drawn cells, SIGNOFF OPEN for the
+whole core with only the pending rows open) after 143 minutes, with cm_step
+the last bench to end. Figures marked "before" are from the previous landing's run, on the
 same benches with the driver's first ramp capacitors. In the modulator runs
 at ss_cold DONE1 is missed in 8 of 16 integrations of modulator_dc and 5 of
 16 of modulator_neg (latest DONE1 121.1 and 124.8 ns), and the reconstruction still holds, because it uses the
 charge left on Ci1. ota1_done_time is open (signoff/pending). The planted
 circuit fault (bias replica diode ten times too wide) is caught by
-finest_step_direction in the previous landing's run.
+finest_step_direction.
 
 The finest_step crossings were run with the driver's first ramp capacitors,
 and the wakeup crossings with the final cells and both drawn cells extracted
@@ -159,7 +161,7 @@ parentheses.
 |---|---|---|---|---|
 | ota1_step | 1e-5 | 4723 (1600) | 5808 (1786) | 2862 (939) |
 | offset (each of 30) | 3e-4 | 253 to 464 (98 to 259 at 1e-4) | | |
-| cm_step | 3e-4 | (838) | (915) | (621) |
+| cm_step | 3e-4 | 1955 (838) | 2175 (915) | 1293 (621) |
 | modulator_dc | 1e-4 | 6857 (3178) | 7240 (3242) | 3734 (1806) |
 | modulator_neg | 1e-4 | 6310 (2846) | 6938 (3059) | 3776 (1370) |
 | modulator_sine | 3e-4 | 7485 (3050) | | |
@@ -173,7 +175,7 @@ minutes with ota1_step at 1e-4, and the longest path was ota1_step at tt
 followed by modulator_sine, which `signoff run` starts tenth. `.ci/run` now
 gives the whole core ten run slots, so that the sine starts at once, and
 runs the two drawn cells' configurations beside it. On the slow day the
-same check needed well over two hours. The run time stays open
+same check took 143 minutes from start to end. The run time stays open
 (signoff/pending, ci_time, and design notes 3.8 and 3.18).
 
 ## 4. Set-up and use
