@@ -2,7 +2,7 @@
 .param en_time = 10n
 .param reset_cycles = 0
 .include $ROOT/benches/sources.sp
-* The smallest step moved by 0.012 mV, over a tenth of its 0.1 mV limit, from 1e-4 to 1e-5.
+* In finest_step the smallest step moved by 0.012 mV, over a tenth of its 0.1 mV limit, from 1e-4 to 1e-5.
 .option reltol=1e-5
 
 vin_p     vin_p 0 {vcm}

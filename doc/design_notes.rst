@@ -1037,8 +1037,8 @@ were not run at the crossings with the current circuits.
 ---------------------------------
 
 On the day of this landing the machine ran the same decks about twice as
-slowly as before. finest_step at tt, from the earlier landing's netlists,
-took 26 s alone, against 13 to 15 s with five to eight runs sharing the
+slowly as before. finest_step at tt (``signoff sim``, schematic), from the earlier landing's
+netlists, took 26 s alone, against 13 to 15 s with five to eight runs sharing the
 machine earlier. A clean-clone ``.ci/run`` was stopped after 55 minutes,
 when ota1_step at ff_hot had taken 2508 s (939 s in the run of 3.8) and
 every other first run was still going. The new one-shots of 3.15 account for
@@ -1055,8 +1055,8 @@ in signoff/dolstep.toml were raised, because a run stopped at its limit
 gives no figure and fails its rows. The limits stop runs, and judge no
 figure.
 
-A clean-clone ``.ci/run`` with the ten slots was then started at 02:43 on
-the slow machine. The analysis times of its runs are given in seconds in the
+A clean-clone ``.ci/run`` with the ten slots (schematic, drawn comparator
+extracted, driver schematic) was then started at 02:43 on the slow machine. The analysis times of its runs are given in seconds in the
 following table, with ten runs sharing the 8 cores.
 
 =================  =======  ======  ========  ======
