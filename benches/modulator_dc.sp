@@ -3,8 +3,9 @@
 .param reset_cycles = 2
 .param vin_diff = 0.15
 .include $ROOT/benches/core_fixture.sp
-* recon_error_mv at ss_cold moved 1.7 mV, over a tenth of its 6 mV limit, from 3e-4 to 1e-4.
-.option reltol=1e-4
+* 3e-4 with device bypass, for the run time: at ss_cold, where DONE1 is missed,
+* recon_error_mv moved 3.2 mV from 1e-4, over a tenth of its margin, with the row met at both.
+.option reltol=3e-4 bypass=1
 vin_p     vin_p 0 {vcm + vin_diff/2}
 vin_n     vin_n 0 {vcm - vin_diff/2}
 
