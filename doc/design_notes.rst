@@ -983,6 +983,63 @@ they share a diffusion, or scaling the coarse cells for the drawn charge,
 would be the next steps. The whole-core benches therefore keep the driver's
 schematic, and the drawn driver is signed off alone.
 
+Each level was then fired alone, one driver for each level with both
+outputs held at VCM through 1 kOhm and 0.5 pF, in a scratch testbench run
+with ``signoff sim signoff/pulse_driver4.toml`` at tt and reltol 1e-5. The
+wiring capacitance of chosen nets was removed from a copy of the extracted
+netlist, as for the ramp nodes above. The steps referred to Vg1 (CMP_P and
+CMP_N pulses averaged) and the width of fire_p at half supply are given in
+the following table for the drawing before the change below.
+
+================================  ========  ========  ========  ========  ===========
+Netlist                           Level 0   Level 1   Level 2   Level 3   fire_p
+                                  (mV)      (mV)      (mV)      (mV)      (ns)
+================================  ========  ========  ========  ========  ===========
+schematic                         150.4     18.28     2.02      0.230     0.76
+extracted                         323.0     46.34     3.16      0.188     1.55
+extracted, no wiring              142.9     17.38     1.91      0.217     0.71
+no ramp_p, ramp_n (14 fF)         209.6     32.59     1.41      0.073     0.99
+no other one-shot nets (79 fF)    194.1     30.78     1.11      0.055     0.92
+no src and snk of levels 0, 1     311.3     37.66     3.20      0.195     1.55
+no on and on_b of levels 0, 1     325.7     46.54     3.18      0.189     1.55
+no fire and mid_sel nets          322.6     46.14     3.13      0.178     1.54
+================================  ========  ========  ========  ========  ===========
+
+The coarse excess comes from the pulse width. The wiring of the one-shots
+doubles the width of fire_p, and a drain-switched cell delivers charge in
+proportion to it. The finest level meets its rows only because this longer
+pulse offsets the loss to the wiring of its steering gates, so a drawing
+that brought the pulse back to its schematic width would leave level 3 near
+0.07 mV. The coarse charge can follow the schematic only after a schematic
+change, such as a ramp capacitor large against its wiring together with a
+stronger drive of the level-3 steering gates. The schematic was left
+unchanged. The switch gates and the fire and select nets hardly matter.
+
+The internal nodes of level 1 are the part that the drawing can remove.
+Their 5.3 to 6.8 fF of wiring raised level 1 by a fifth. Each level-1
+current unit now sits in the row of its drain switch (P units in the P
+current-source row, N units in the N select row), with its switch beside it
+and dummies at both ends, and the node between them is a short metal1 strap
+under the row. The four nodes now carry 0.5 to 0.9 fF. Level 0 keeps its
+channel wiring, because its units are interdigitated with those of the other
+side and its nodes account for 4% of its step. The driver takes 2948 um2.
+
+The driver as now drawn gives the finest steps of the following table in
+``signoff run signoff/pulse_driver4.toml`` (SIGNOFF PASS, extracted).
+
+=========  ==================  =================  ==========
+Corner     Smallest step (mV)  Largest step (mV)  Spread (%)
+=========  ==================  =================  ==========
+tt         0.160               0.201              7.6
+ss_cold    0.227               0.294              9.0
+ff_hot     0.141               0.172              6.6
+=========  ==================  =================  ==========
+
+The CMP_N step of level 3 moved with the rerouting (0.188 to 0.167 mV at tt
+in the testbench above), which lowers the smallest step at tt and ff_hot.
+Level 1 of the extracted driver at tt reads 38.03 mV, against 46.34 mV
+before and 18.28 mV on the schematic.
+
 3.16 Tolerance of the whole-core decks
 --------------------------------------
 
