@@ -987,9 +987,10 @@ Each level was then fired alone, one driver for each level with both
 outputs held at VCM through 1 kOhm and 0.5 pF, in a scratch testbench run
 with ``signoff sim signoff/pulse_driver4.toml`` at tt and reltol 1e-5. The
 wiring capacitance of chosen nets was removed from a copy of the extracted
-netlist, as for the ramp nodes above. The steps referred to Vg1 (CMP_P and
-CMP_N pulses averaged) and the width of fire_p at half supply are given in
-the following table for the drawing before the change below.
+netlist, as for the ramp nodes above, and the deck was rerun in ngspice.
+The steps referred to Vg1 (CMP_P and CMP_N pulses averaged) and the width
+of fire_p at half supply are given in the following table for the drawing
+before the change below.
 
 ================================  ========  ========  ========  ========  ===========
 Netlist                           Level 0   Level 1   Level 2   Level 3   fire_p
@@ -1037,8 +1038,29 @@ ff_hot     0.141               0.172              6.6
 
 The CMP_N step of level 3 moved with the rerouting (0.188 to 0.167 mV at tt
 in the testbench above), which lowers the smallest step at tt and ff_hot.
-Level 1 of the extracted driver at tt reads 38.03 mV, against 46.34 mV
-before and 18.28 mV on the schematic.
+
+The same testbench at every corner gives the steps of the following table
+for the driver as now drawn (``signoff sim``, extracted and with
+``--schematic``, reltol 1e-5). Each driver has its own kit inverter on CMP_P
+and CMP_N here, because at ss_cold one inverter driving four extracted
+drivers with the 0.6 ns pulse fired none of the CMP_N one-shots.
+
+=========  ==========  ========  ========  ========  ========  ===========
+Corner     View        Level 0   Level 1   Level 2   Level 3   fire_p
+                       (mV)      (mV)      (mV)      (mV)      (ns)
+=========  ==========  ========  ========  ========  ========  ===========
+tt         schematic   150.5     18.28     2.03      0.231     0.76
+tt         extracted   322.8     38.08     3.22      0.182     1.56
+ss_cold    schematic   191.6     22.13     2.23      0.303     1.28
+ss_cold    extracted   380.7     42.86     2.57      0.258     2.43
+ff_hot     schematic   136.8     16.58     1.75      0.175     0.54
+ff_hot     extracted   313.7     37.41     3.37      0.157     1.19
+=========  ==========  ========  ========  ========  ========  ===========
+
+Level 1 now reads 2.1, 1.9 and 2.3 times its schematic step at tt, ss_cold
+and ff_hot (2.5, 2.2 and 2.8 times before), which is the ratio of the pulse
+widths. Level 0 is unchanged. The whole-core benches keep the driver's
+schematic until the pulse width is settled in the schematic.
 
 3.16 Tolerance of the whole-core decks
 --------------------------------------
