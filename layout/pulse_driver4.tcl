@@ -161,21 +161,6 @@ proc matched {pattern rail type w l p_unit n_unit} {
 
 proc unit {type w l drain gate rail} {return [list $type $w $l [list $rail $drain] $gate]}
 
-# Level-1 pair with each drain switch beside its own unit. The node between
-# them is a short metal1 strap under the row, not a channel track, because
-# its wiring is dumped into the output with every pulse.
-proc level1_pair {drain_p drain_n rail type w l gate switch_p switch_n} {
-    return [list \
-        [d DUMMY_${drain_p}_1 $type $w $l [list $rail $rail] $rail] \
-        $switch_p \
-        [d UNIT_${drain_p} $type $w $l [list $drain_p $rail] $gate] \
-        [d UNIT_${drain_n} $type $w $l [list $rail $drain_n] $gate] \
-        $switch_n \
-        [d DUMMY_${drain_p}_4 $type $w $l [list $rail $rail] $rail]]
-}
-
-set local_nets {src_p1 src_n1 snk_p1 snk_n1}
-
 # ---------------------------------------------------------------- floorplan
 # rows from top to bottom, each a list of segments: well {devices}.
 # Well p is on VDD, l is the LVT well on VCM, n is the substrate.
@@ -184,20 +169,20 @@ set rows [list \
     r2 [list p [concat [oneshot_p p CMP_P] [oneshot_p n CMP_N]]] \
     r3 [list p [concat [select_row p] [list \
             [d MPSWP0 pfet_01v8 4.00 0.50 {OUTN src_p0 OUTN} on_b_p0] \
+            [d MPSWP1 pfet_01v8 1.00 0.50 {src_p1 OUTN}      on_b_p1] \
+            [d MPSWN1 pfet_01v8 1.00 0.50 {OUTP src_n1}      on_b_n1] \
             [d MPSWN0 pfet_01v8 4.00 0.50 {OUTP src_n0 OUTP} on_b_n0]] \
             [select_row_n_side p]]] \
     r4 [list p [concat \
             [matched DPNNPPNNPPNNPPND VDD pfet_01v8 3.30 0.50 \
                 [unit pfet_01v8 3.30 0.50 src_p0 VBP VDD] [unit pfet_01v8 3.30 0.50 src_n0 VBP VDD]] \
-            [level1_pair src_p1 src_n1 VDD pfet_01v8 2.50 0.50 VBP \
-                [d MPSWP1 pfet_01v8 1.00 0.50 {OUTN src_p1} on_b_p1] \
-                [d MPSWN1 pfet_01v8 1.00 0.50 {src_n1 OUTP} on_b_n1]]]] \
+            [matched DPND VDD pfet_01v8 2.50 0.50 \
+                [unit pfet_01v8 2.50 0.50 src_p1 VBP VDD] [unit pfet_01v8 2.50 0.50 src_n1 VBP VDD]]]] \
     r5 [list n [concat [select_row n] [list \
-            [d MNSWP0 nfet_01v8 2.00 0.50 {snk_p0 OUTP} on_p0]] \
-            [level1_pair snk_p1 snk_n1 VSS nfet_01v8 0.94 0.15 VBN_CM \
-                [d MNSWP1 nfet_01v8 0.84 0.50 {OUTP snk_p1} on_p1] \
-                [d MNSWN1 nfet_01v8 0.84 0.50 {snk_n1 OUTN} on_n1]] \
-            [list [d MNSWN0 nfet_01v8 2.00 0.50 {OUTN snk_n0} on_n0]] \
+            [d MNSWP0 nfet_01v8 2.00 0.50 {snk_p0 OUTP} on_p0] \
+            [d MNSWP1 nfet_01v8 0.84 0.50 {snk_p1 OUTP} on_p1] \
+            [d MNSWN1 nfet_01v8 0.84 0.50 {OUTN snk_n1} on_n1] \
+            [d MNSWN0 nfet_01v8 2.00 0.50 {OUTN snk_n0} on_n0]] \
             [select_row_n_side n]]] \
     r6 [list \
         l [concat [gsnk_p p2] [gsnk_p p3] [gsnk_p n3] [gsnk_p n2]] \
@@ -214,6 +199,8 @@ set rows [list \
     r8 [list n [concat \
             [matched DPNNPPNNPD VSS nfet_01v8 1.68 0.15 \
                 [unit nfet_01v8 1.68 0.15 snk_p0 VBN_CM VSS] [unit nfet_01v8 1.68 0.15 snk_n0 VBN_CM VSS]] \
+            [matched DPND VSS nfet_01v8 0.94 0.15 \
+                [unit nfet_01v8 0.94 0.15 snk_p1 VBN_CM VSS] [unit nfet_01v8 0.94 0.15 snk_n1 VBN_CM VSS]] \
             [list [d DUMMY_FINE_L nfet_01v8 0.42 1.90 {VSS VSS} VSS] \
                   [d MNIP3 nfet_01v8 0.42 1.90 {snk_p3 VSS} VBN_CM] \
                   [d MNIP2 nfet_01v8 0.84 1.90 {snk_p2 VSS} VBN_CM] \
@@ -225,7 +212,7 @@ set rows [list \
 set well_net {p VDD l VCM n VSS}
 
 # Rows wider than twice the latch-up distance get a tap after these
-set mid_taps {MNBFBp MPBFBp MPSWP0 DUMMY_src_p0_16 MNSWP0 MNGSNK_DUMP_P3 MNSPP3_8 DUMMY_snk_p0_10}
+set mid_taps {MNBFBp MPBFBp MPSWP1 DUMMY_src_p0_16 MNSWP1 MNGSNK_DUMP_P3 MNSPP3_8 DUMMY_snk_p1_4}
 
 # ---------------------------------------------------------------- device shape
 proc is_pfet {type} {return [string match pfet* $type]}
@@ -340,7 +327,6 @@ set x_max [expr {max($x_max, $x - 1.5)}]
 # points(ch,band,net): x of every drop on that band; band u takes the
 # strips of the row above, band l the gates of the row below
 array set points {}
-array set local_strips {}
 proc add_point {ch band net x} {
     global points
     lappend points($ch,$band,$net) $x
@@ -368,11 +354,7 @@ foreach {row segments} $rows {
             set xc $dev_x($row,$name)
             set k 0
             foreach net $strips {
-                if {$net in $local_nets} {
-                    lappend local_strips($row,$net) [strip_x $xc $l $nf $k]
-                } else {
-                    add_point [channel_below $row] u $net [strip_x $xc $l $nf $k]
-                }
+                add_point [channel_below $row] u $net [strip_x $xc $l $nf $k]
                 incr k
             }
             add_point [channel_above $row] l $gate [finger_x $xc $l $nf [expr {$nf / 2}]]
@@ -611,9 +593,7 @@ foreach {row segments} $rows {
             place $name $type $xc $b $w $l $nf
             set k 0
             foreach net $strips {
-                if {$net ni $local_nets} {
-                    drop [channel_below $row] $net [strip_x $xc $l $nf $k] [expr {$b + 0.2}]
-                }
+                drop [channel_below $row] $net [strip_x $xc $l $nf $k] [expr {$b + 0.2}]
                 incr k
             }
             set yp [expr {$b + $w + [gate_gap $type]}]
@@ -626,14 +606,6 @@ foreach {row segments} $rows {
             rise [channel_above $row] $gate $xg $yp
         }
     }
-}
-
-# local straps
-foreach key [array names local_strips] {
-    lassign [split $key ,] row net
-    set xs [lsort -real $local_strips($key)]
-    set b $base($row)
-    rect m1 [expr {[lindex $xs 0] - 0.115}] [expr {$b - 0.1}] [expr {[lindex $xs end] + 0.115}] [expr {$b + 0.2}]
 }
 
 # taps
