@@ -11,9 +11,12 @@ vin_n     vin_n 0 {vcm}
 * ------------------------------------------------------------------ bias
 * VBP and VREF_CM come from ideal sources at the bias cell's operating point
 * for the corner. IBIAS from sources.sp has no load here and sits at
-* VDD + 100 V on its 10 Mohm, which touches nothing.
+* VDD + 100 V on its 10 Mohm, which touches nothing. The drivers' VBN_CM
+* sits at VREF_CM, where the common-mode loop settles, and vbn_shift moves
+* it as the loop does under a common-mode error.
+.param vbn_shift = 0
 vbp_src   vbp 0 {vbp_bias}
-vcm_ref   vref_cm 0 {vref_cm_bias}
+vcm_ref   vref_cm 0 {vref_cm_bias + vbn_shift}
 
 * ------------------------------------------------------------------ comparator outputs
 * kit inverters stand where the comparator's output buffers are

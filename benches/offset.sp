@@ -2,9 +2,9 @@
 .param en_time = 10n
 .param reset_cycles = 2
 .include $ROOT/benches/sampling_fixture.sp
-* At 1e-3 a sample moved by up to 1.1 mV, at 3e-4 by 0.11 mV against 1e-4; device bypass
-* skips only devices whose voltages moved less than the tolerance.
-.option reltol=3e-4 bypass=1
+* At 1e-3 a sample moved by up to 1.1 mV, at 3e-4 by 0.11 mV against 1e-4. With device
+* bypass one sample missed DONE1 in its last integration, so bypass stays off here.
+.option reltol=3e-4
 
 * ------------------------------------------------------------------ input and bits
 * the offset is read from Ci1 between the first DONE and the DONE two cycles

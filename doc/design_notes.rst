@@ -278,13 +278,24 @@ Deck                    reltol    Reason
 ======================  ========  ==========================================================================
 ota1_step               1e-5      residual at ff_hot 0.498 mV at 1e-4 and 0.896 mV at 1e-5 (3.13)
 finest_step             1e-5      smallest step at tt moved 0.012 mV from 1e-4 to 1e-5
-offset                  3e-4      a sample moved by at most 0.11 mV from 1e-4 to 3e-4 (2.8)
-cm_step                 3e-4      1e-3 read 4.3 mV off at tt, near the 5 mV bound, at tt alone
-modulator_dc            1e-4      recon_error_mv at ss_cold moved 1.7 mV from 3e-4 to 1e-4 (3.16)
-modulator_neg           1e-4      recon_error_mv at ss_cold moved 2.7 mV from 3e-4 to 1e-4
-modulator_sine          3e-4      judged at tt alone, where modulator_dc agrees within 0.01 mV (3.16)
+offset                  3e-4 (b)  a sample moved by at most 0.11 mV from 1e-4 to 3e-4 (2.8)
+cm_step                 3e-4 (b)  1e-3 read 4.3 mV off at tt, near the 5 mV bound, at tt alone
+modulator_dc            3e-4 (b)  for the run time (3.19); at ss_cold recon_error_mv moved 3.2 mV (3.16)
+modulator_neg           3e-4 (b)  for the run time (3.19); at ss_cold recon_error_mv moved 1.9 mV (3.16)
+modulator_sine          3e-4 (b)  judged at tt alone, where modulator_dc agrees within 0.01 mV (3.16)
 wakeup                  1e-3      not run in the study; its windows are 50 to 100 mV wide
 ======================  ========  ==========================================================================
+
+(b) with ``bypass=1``: ngspice skips the evaluation of a device whose
+terminal voltages and currents moved by less than the tolerance since its
+last evaluation (3.19).
+
+modulator_dc and modulator_neg ran at 1e-4 until the clean-clone run of
+3.18, and moved to 3e-4 for the run time (3.19). At ss_cold, where DONE1
+is missed in about half of the integrations, their recon_error_mv is not
+converged in the sense of this section: it read 3.30 and 0.13 mV
+(modulator_dc) and 2.12 and 0.23 mV (modulator_neg) at 3e-4 and 1e-4, and
+the 6 mV row is met at both tolerances.
 
 2.2 First-integrator step
 -------------------------
@@ -1017,16 +1028,17 @@ stronger drive of the level-3 steering gates. The schematic was left
 unchanged. The switch gates and the fire and select nets hardly matter.
 
 The internal nodes of level 1 are the part that the drawing can remove.
-Their 5.3 to 6.8 fF of wiring raised level 1 by a fifth. Each level-1
-current unit now sits in the row of its drain switch (P units in the P
-current-source row, N units in the N select row), with its switch beside it
-and dummies at both ends, and the node between them is a short metal1 strap
-under the row. The four nodes now carry 0.5 to 0.9 fF. Level 0 keeps its
-channel wiring, because its units are interdigitated with those of the other
-side and its nodes account for 4% of its step. The driver takes 2948 um2.
+Their 5.3 to 6.8 fF of wiring raised level 1 by a fifth. In a second
+drawing each level-1 current unit was placed in the row of its drain switch
+(P units in the P current-source row, N units in the N select row), with its
+switch beside it and dummies at both ends, and the node between them became
+a short metal1 strap under the row. The four nodes then carried 0.5 to 0.9
+fF, and the driver took 2948 um2 against 2693 um2. Level 0 kept its channel
+wiring, because its units are interdigitated with those of the other side
+and its nodes account for 4% of its step.
 
-The driver as now drawn gives the finest steps of the following table in
-``signoff run signoff/pulse_driver4.toml`` (SIGNOFF PASS, extracted).
+That drawing passed ``signoff run signoff/pulse_driver4.toml`` (extracted)
+with the finest steps of the following table.
 
 =========  ==================  =================  ==========
 Corner     Smallest step (mV)  Largest step (mV)  Spread (%)
@@ -1037,13 +1049,12 @@ ff_hot     0.141               0.172              6.6
 =========  ==================  =================  ==========
 
 The CMP_N step of level 3 moved with the rerouting (0.188 to 0.167 mV at tt
-in the testbench above), which lowers the smallest step at tt and ff_hot.
-
-The same testbench at every corner gives the steps of the following table
-for the driver as now drawn (``signoff sim``, extracted and with
-``--schematic``, reltol 1e-5). Each driver has its own kit inverter on CMP_P
-and CMP_N here, because at ss_cold one inverter driving four extracted
-drivers with the 0.6 ns pulse fired none of the CMP_N one-shots.
+in the testbench above), which lowered the smallest step at tt and ff_hot.
+The same testbench at every corner gave the steps of the following table
+for that drawing (``signoff sim``, extracted and with ``--schematic``,
+reltol 1e-5). Each driver has its own kit inverter on CMP_P and CMP_N here,
+because at ss_cold one inverter driving four extracted drivers with the 0.6
+ns pulse fired none of the CMP_N one-shots.
 
 =========  ==========  ========  ========  ========  ========  ===========
 Corner     View        Level 0   Level 1   Level 2   Level 3   fire_p
@@ -1057,10 +1068,14 @@ ff_hot     schematic   136.8     16.58     1.75      0.175     0.54
 ff_hot     extracted   313.7     37.41     3.37      0.157     1.19
 =========  ==========  ========  ========  ========  ========  ===========
 
-Level 1 now reads 2.1, 1.9 and 2.3 times its schematic step at tt, ss_cold
-and ff_hot (2.5, 2.2 and 2.8 times before), which is the ratio of the pulse
-widths. Level 0 is unchanged. The whole-core benches keep the driver's
-schematic until the pulse width is settled in the schematic.
+Level 1 read 2.1, 1.9 and 2.3 times its schematic step at tt, ss_cold and
+ff_hot (2.5, 2.2 and 2.8 times before), which is the ratio of the pulse
+widths. Level 0 was unchanged. With VBN_CM 45 mV below VREF_CM (3.20) the
+smallest finest step of that drawing read 0.102 mV at ff_hot, against 0.114
+mV for the first drawing, so the second drawing was not kept. The level-1
+change gains a fifth of one level's excess, while the pulse width, which
+sets the rest, must be settled in the schematic first. The whole-core
+benches keep the driver's schematic until then.
 
 3.16 Tolerance of the whole-core decks
 --------------------------------------
@@ -1159,3 +1174,101 @@ for both drawn cells and SIGNOFF OPEN for the whole core. On this machine
 speed the whole check needs more than the two hours that CI allows.
 
 (a) 253 to 464 s for each of the 30 samples.
+
+3.19 Where the run time goes, and what was changed for it
+---------------------------------------------------------
+
+The clean-clone run of 3.18 took 143 minutes, and the next one did not end
+within the two hours that CI allows. On the slow machine one run of
+modulator_dc at ss_cold at 1e-4 took 7240 s with ten runs sharing the
+cores, so no schedule fits the whole-core decks at that tolerance.
+
+modulator_dc was cut short after the reset and three integrations
+(``.tran`` to 1.35 us, tt, reltol 1e-4, schematic with the drawn comparator
+extracted, ``signoff sim`` from a scratch copy, ``rusage all``). The run
+alone took 879 s of analysis: 22,973 time points of which 6,867 were
+rejected, 108,570 Newton iterations and 7,595 equations. Loading the
+devices took 655 s, factoring 119 s and solving 29 s. The same deck cut
+after the reset alone (0.56 us) took 33 s, so one integration of the whole
+core costs about 270 s of one core at 1e-4. The whole core has 1,281
+transistors, of which 736 are in the kit's standard cells of ota_control4
+(384), ota_control2 (256) and clockgen (96), and each kit transistor brings
+its body-resistor network (rbodymod = 1 in the kit's models), which adds
+internal nodes.
+
+The solver settings were compared on the same cut deck, two or three runs
+sharing the machine. The figures are given in the following table.
+
+======================  ============  ===========  ==========  ============
+Setting                 Time points   Rejected     Iterations  Analysis (s)
+======================  ============  ===========  ==========  ============
+default (alone)         22,973        6,867        108,570     879
+method=gear             35,894        11,329       153,472     1064
+itl4=40                 22,973        6,867        108,570     807
+bypass=1                22,687        6,788        108,519     784
+bypass=1, itl4=40       22,687        6,788        108,519     680
+======================  ============  ===========  ==========  ============
+
+Gear integration takes more steps. itl4=40 changes no iteration count, so
+the rejected points are rejected for their truncation error, not for a
+Newton loop that failed. Device bypass saves about 16% with two runs
+sharing the machine (807 s against 680 s). With bypass, Vo1 at the three
+DONE1 edges moved by -0.033, +0.224 and +0.035 mV, and Vg1 at DONE1 read
+-0.492, -0.009 and -0.081 mV against -0.506, -0.278 and -0.157 mV, which
+is of the size of the difference between 3e-4 and 1e-4 at tt (3.16) and
+two orders below the margins of the whole-core rows. ota1_step and
+finest_step, whose residual and finest step have margins of tens of
+microvolts, keep their decks without bypass.
+
+finest_step at tt took 39.5 s alone and 50.1 to 57.0 s with eight copies
+at once, so eight runs sharing the 8 cores go about 1.4 times slower than
+one alone, and the machine does the work of about 5.8 runs alone.
+
+The following changes were made for the run time, each within its row's
+definition.
+
+1. modulator_dc and modulator_neg run at 3e-4 with device bypass
+   (2.1). At tt and ff_hot the rows have margins over ten times the moves
+   measured in 3.16; at ss_cold the reconstruction is not converged (2.1).
+2. modulator_sine runs 18 integrations in place of 32, with bypass. Its
+   row is the worst 16-cycle window, which is now taken over three windows
+   in place of seventeen. The sine starts at its zero crossing, where it
+   moves fastest, so the windows kept are those of the steepest input.
+3. offset and cm_step keep 3e-4 and add bypass.
+
+The whole analysis is estimated at about 31,000 s of one core on this
+machine's present speed, or 90 to 100 minutes of the 8 cores, above the 75
+minutes allowed (signoff/pending, ci_time). ota1_step at ss_cold at 1e-5,
+about 3,400 s alone, is the longest single run.
+
+3.20 Finest step with VBN_CM off its value (review case T3)
+-----------------------------------------------------------
+
+The fine sinks of pulse_driver4 take their gate from VBN_CM, the common-mode
+loop's actuator, so the finest step follows any shift of VBN_CM. The
+driver's own testbench (benches/finest_step_driver.sp) now takes a shift of
+VBN_CM from VREF_CM, and two rows of signoff/pulse_driver4.toml run it 45 mV
+either side. The drawn driver was run extracted (``signoff sim
+signoff/pulse_driver4.toml finest_step --at vbn_shift=-0.045,0.045``,
+reltol 1e-5, one run at a time beside a clean-clone ``.ci/run``). The
+smallest and largest finest steps of either sign at the three output levels
+are given in mV in the following table.
+
+=========  ====================  ====================  ===============
+Corner     VBN_CM - 45 mV        VBN_CM + 45 mV        Nominal (3.15)
+=========  ====================  ====================  ===============
+tt         0.124 to 0.137        0.240 to 0.261        0.181 to 0.195
+ss_cold    0.167 to 0.190        0.325 to 0.378        0.244 to 0.282
+ff_hot     0.114 to 0.134        0.203 to 0.224        0.157 to 0.177
+=========  ====================  ====================  ===============
+
+The table is for the drawing that is kept. The second drawing of 3.15 gave
+0.108 to 0.139 and 0.217 to 0.270 mV at tt, 0.150 to 0.199 and 0.307 to
+0.393 mV at ss_cold, and 0.102 to 0.125 and 0.184 to 0.222 mV at ff_hot.
+
+A 45 mV shift moves the finest step by about a third either way. The
+smallest step keeps above 0.1 mV, but the largest reads 0.378 mV at
+ss_cold, above the 0.35 mV bound, so finest_step_vbn_shift_size is missed
+there and listed in signoff/pending. Biasing the fine sinks from a static
+replica in place of VBN_CM would remove the dependence. That changes the
+driver and its common-mode loop, so it waits for the plan's review.

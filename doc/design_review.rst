@@ -91,10 +91,12 @@ T2   serious   At ff_hot the replica sink sits at its gate  Coarse source and si
                voltage, not at VCM, and the sink-only fine  about 10% at every corner (cell charge runs    rows wake_cm_first and wake_cm_second. The
                pulses pull the common mode down, so the     in the design notes). Biasing the replica at   replica at the operating drain voltage is
                static error can reach 23 to 45 mV.          the outputs' drain voltage is not done.        not built
-T3   serious   The fine sinks hang on VBN_CM, the CMFB's    Not fixed. The finest step is measured with    ``finest_step`` (VBN_CM at VREF_CM) and the
-               actuator, so the finest step moves with the  VBN_CM at VREF_CM, and the residual in the     residual of ``ota1_step`` in the loop; a
-               common-mode loop and may leave 0.1 to 0.35   loop. A static replica tap for the fine sinks  bench that forces VBN_CM off its value is
-               mV under a 45 mV shift of VBN_CM.            would remove the dependence.                   not run
+T3   serious   The fine sinks hang on VBN_CM, the CMFB's    Not fixed. With VBN_CM 45 mV above VREF_CM     rows finest_step_vbn_shift and
+               actuator, so the finest step moves with the  the extracted driver's largest finest step     finest_step_vbn_shift_size of
+               common-mode loop and may leave 0.1 to 0.35   reads 0.378 mV at ss_cold, above 0.35 mV, and  signoff/pulse_driver4.toml (VBN_CM 45 mV
+               mV under a 45 mV shift of VBN_CM.            45 mV below it the smallest reads 0.114 mV at  either side of VREF_CM); the size row is
+                                                            ff_hot. A static replica tap for the fine      missed at ss_cold and listed in
+                                                            sinks would remove the dependence.             signoff/pending
 T4   serious   The fine sinks conduct in power-down, and a  In power-down VBP is pulled to VDD, so the     ``wakeup`` pd_current_ua at ff_hot
                one-shot fired with no ramp current never    replica drops VREF_CM to 0 V, and RST_INT
                ends.                                        (held through power-down) ties VBN_CM to it.
