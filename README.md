@@ -103,29 +103,40 @@ with reset held for more than two cycles after EN_BIAS.
 
 ## 3. Results
 
-The figures below come from clean-clone `.ci/run`s of this landing
-(`signoff run signoff/dolstep.toml`), on the schematic with junction areas
-and estimated wire loads, with the first OTA's comparator drawn and
-simulated from its capacitance-only extraction in every bench. pulse_driver4
-is drawn and signed off alone, but the whole-core benches still simulate its
-schematic, because its drawn coarse levels deliver more than twice their
-schematic charge (design notes 3.15). No figure comes from a fully extracted
-core, and none from a model. Each deck
-carries its own reltol (design notes 2.1).
+The figures below come from clean-clone `.ci/run`s (`signoff run
+signoff/dolstep.toml`), on the schematic with junction areas and estimated
+wire loads, with the first OTA's comparator drawn and simulated from its
+capacitance-only extraction in every bench. pulse_driver4 is drawn and
+signed off alone in signoff/pulse_driver4.toml, but the whole-core benches
+still simulate its schematic, because its drawn one-shot pulse is about
+twice as wide as on the schematic, so its coarse levels deliver about twice
+their schematic charge (design notes 3.15). No figure comes from a fully
+extracted core, and none from a model. Each deck carries its own reltol
+(design notes 2.1), and the whole-core decks, offset aside, also set device
+bypass (design notes 3.19).
+
+The results are given in the following table. The modulator, sine,
+ota1_step (tt, ff_hot) and wakeup figures are from the run started at 08:08
+on the day of this landing. ota1_step at ss_cold, offset and cm_step are
+from the previous landing's run: the ota1_step deck is unchanged and gave
+the same figures to the last digit at tt and ff_hot, the offset deck is
+back to that run's settings after one sample missed DONE1 with bypass, and
+cm_step passed its row with bypass in the later run, whose figures were not
+kept.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | ota1_done_time | ≤ 110 | ns | 82.8 | 125 (1 of 5 steps without DONE) | 43.6 | missed at ss_cold |
 | ota1_residual | ≤ 0.6 | mV | 0.520 | 0.303 | 0.560 | met |
-| dc_reconstruction | ≤ 6 | mV | 0.33 | 0.57 | 0.09 | met |
-| main_dc_every_corner | ≤ 6 | mV | 0.03 | 1.24 | 0.34 | met |
-| main_sine_typical | ≤ 6 | mV | 0.39 | | | met |
+| dc_reconstruction | ≤ 6 | mV | 0.39 | 2.94 | 0.32 | met |
+| main_dc_every_corner | ≤ 6 | mV | 0.02 | 0.05 | 0.15 | met |
+| main_sine_typical | ≤ 6 | mV | 0.31 | | | met |
 | input_offset (3σ of 30 samples) | ±24 | mV | -15.7 | | | met |
-| power | ≤ 0.8 | mW | 0.325 | | | met |
+| power | ≤ 0.8 | mW | 0.321 | | | met |
 | power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
 | cm_stability | ≤ 50 | mV | 18.3 | 18.6 | 18.7 | met |
-| second_integrator_dc | ≤ 30 | mV | 8.9 | 8.5 | 5.1 | met |
-| second_integrator_neg | ≤ 30 | mV | 11.8 | 7.5 | 5.9 | met |
+| second_integrator_dc | ≤ 30 | mV | 9.4 | 7.5 | 5.9 | met |
+| second_integrator_neg | ≤ 30 | mV | 11.0 | 8.9 | 10.0 | met |
 | loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
 | loop_decisions_neg | 0 | | 0 | 0 | 0 | met |
 | finest_step_direction | ≥ 0.1 | mV | 0.223 | 0.291 | 0.169 | met |
@@ -134,49 +145,41 @@ carries its own reltol (design notes 2.1).
 | wake_cm_first | 0.8 to 1.0 | V | 0.869 | 0.871 | 0.925 | met |
 | wake_cm_second | 0.8 to 1.0 | V | 0.853 | 0.867 | 0.837 | met |
 | wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.586 | 0.587 | 0.634 | met |
-| comparator_offset (comparator.toml) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met, extracted |
+| comparator_offset (comparator.toml, extracted) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met |
+| finest_step_extracted (pulse_driver4.toml) | ≥ 0.1 | mV | 0.181 | 0.244 | 0.157 | met |
+| finest_step_vbn_shift (pulse_driver4.toml) | ≥ 0.1 | mV | 0.124 | 0.167 | 0.114 | met |
+| finest_step_vbn_shift_size (pulse_driver4.toml) | ≤ 0.35 | mV | 0.261 | 0.378 | 0.224 | missed at ss_cold |
 
-The figures come from the last clean-clone `.ci/run`, started on a day when
-the machine ran about twice as slowly as before (design notes 3.18). That
-run ended green (SIGNOFF PASS for both drawn cells, SIGNOFF OPEN for the
-whole core with only the pending rows open) after 143 minutes, with cm_step
-the last bench to end. Figures marked "before" are from the previous landing's run, on the
-same benches with the driver's first ramp capacitors. In the modulator runs
-at ss_cold DONE1 is missed in 8 of 16 integrations of modulator_dc and 5 of
-16 of modulator_neg (latest DONE1 121.1 and 124.8 ns), and the reconstruction still holds, because it uses the
-charge left on Ci1. ota1_done_time is open (signoff/pending). The planted
-circuit fault (bias replica diode ten times too wide) is caught by
-finest_step_direction.
-
-The finest_step crossings were run with the driver's first ramp capacitors,
-and the wakeup crossings with the final cells and both drawn cells extracted
-(design notes 3.17).
+At ss_cold DONE1 is missed in 7 of 16 integrations of modulator_dc, and the
+reconstruction still holds, because it uses the charge left on Ci1. Its
+3e-4 figure is not converged there (2.94 mV against 0.13 mV at 1e-4 in
+design notes 3.16), and the row is met at both tolerances. The
+finest_step_vbn_shift rows move VBN_CM 45 mV either side of VREF_CM on the
+extracted driver (review case T3, design notes 3.20), and the ss_cold miss
+is listed in signoff/pending. The planted circuit fault (bias replica diode
+ten times too wide) is caught by finest_step_direction.
 
 The analysis time of each run is given in seconds in the following table,
-from the last clean-clone run (ten runs sharing the 8 cores on the slow
-day), with the previous landing's run (eight runs, normal speed) in
-parentheses.
+from the run started at 08:08 (ten runs sharing the 8 cores), with the
+previous landing's run at 1e-4 and without bypass in parentheses.
 
 | Bench | reltol | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_step | 1e-5 | 4723 (1600) | 5808 (1786) | 2862 (939) |
-| offset (each of 30) | 3e-4 | 253 to 464 (98 to 259 at 1e-4) | | |
-| cm_step | 3e-4 | 1955 (838) | 2175 (915) | 1293 (621) |
-| modulator_dc | 1e-4 | 6857 (3178) | 7240 (3242) | 3734 (1806) |
-| modulator_neg | 1e-4 | 6310 (2846) | 6938 (3059) | 3776 (1370) |
-| modulator_sine | 3e-4 | 7485 (3050) | | |
-| wakeup | 1e-3 | 831 (260) | 818 (254) | 551 (182) |
-| finest_step | 1e-5 | 75 (13) | 59 (12) | 63 (12) |
+| ota1_step | 1e-5 | 5156 (4723) | about 5700 (5808) | 3389 (2862) |
+| offset (each of 30) | 3e-4 | 210 to 353 with bypass (253 to 464) | | |
+| modulator_dc | 3e-4, bypass | 3720 (6857) | 4070 (7240) | 2315 (3734) |
+| modulator_neg | 3e-4, bypass | 3363 (6310) | 3612 (6938) | 2164 (3776) |
+| modulator_sine, 18 integrations | 3e-4, bypass | 3987 (7485 for 32) | | |
+| wakeup | 1e-3 | 745 (831) | 703 (818) | 504 (551) |
 
-The specification aims CI at 30 minutes. The converged whole-core decks
-take 25 to 55 minutes each at normal speed, and the analysis adds up to
-more than 70 minutes of the 8 cores. At normal speed `.ci/run` took 72
-minutes with ota1_step at 1e-4, and the longest path was ota1_step at tt
-followed by modulator_sine, which `signoff run` starts tenth. `.ci/run` now
-gives the whole core ten run slots, so that the sine starts at once, and
-runs the two drawn cells' configurations beside it. On the slow day the
-same check took 143 minutes from start to end. The run time stays open
-(signoff/pending, ci_time, and design notes 3.8 and 3.18).
+The specification aims CI at 30 minutes and the plan allows 75. On this
+machine at its present speed one integration of the whole core costs about
+270 s of one core at 1e-4, and eight runs at once go about 1.4 times slower
+than one alone. The run started at 08:08 took 106 minutes from start to
+end (design notes 3.19). It was bound by ota1_step at ss_cold, about 95
+minutes among ten runs, and by cm_step, which `signoff run` starts last
+because its row is the last of the whole-core rows. The run time stays open
+(signoff/pending, ci_time).
 
 ## 4. Set-up and use
 
