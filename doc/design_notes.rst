@@ -278,7 +278,7 @@ Deck                    reltol    Reason
 ======================  ========  ==========================================================================
 ota1_step               1e-5      residual at ff_hot 0.498 mV at 1e-4 and 0.896 mV at 1e-5 (3.13)
 finest_step             1e-5      smallest step at tt moved 0.012 mV from 1e-4 to 1e-5
-offset                  3e-4 (b)  a sample moved by at most 0.11 mV from 1e-4 to 3e-4 (2.8)
+offset                  3e-4      a sample moved by at most 0.11 mV from 1e-4 to 3e-4 (2.8, 3.19)
 cm_step                 3e-4 (b)  1e-3 read 4.3 mV off at tt, near the 5 mV bound, at tt alone
 modulator_dc            3e-4 (b)  for the run time (3.19); at ss_cold recon_error_mv moved 3.2 mV (3.16)
 modulator_neg           3e-4 (b)  for the run time (3.19); at ss_cold recon_error_mv moved 1.9 mV (3.16)
