@@ -1310,3 +1310,19 @@ ss_cold, above the 0.35 mV bound, so finest_step_vbn_shift_size is missed
 there and listed in signoff/pending. Biasing the fine sinks from a static
 replica in place of VBN_CM would remove the dependence. That changes the
 driver and its common-mode loop, so it waits for the plan's review.
+
+A second clean-clone ``.ci/run``, with the offset deck back to 3e-4 without
+bypass and the two DC benches taking recon_error_mv as printed, started at
+10:31 and ended green after 109 minutes (SIGNOFF PASS for the comparator,
+SIGNOFF OPEN for the whole core and pulse_driver4 with only pending rows
+open). The 30 offset samples gave a mean of -1.295 mV and a sigma of 4.798
+mV, the same as in 3.18, and ota1_step at ss_cold read 125 ns with one step
+without DONE1 and a 0.303 mV residual, in 5886 s. cm_step with bypass read
+cm_error_mv of 18.9, 28.8 and 25.1 mV at tt, ss_cold and ff_hot, against
+18.3, 18.6 and 18.7 mV without bypass in 3.18. The moves at ss_cold and
+ff_hot are more than a tenth of the 50 mV row's margin, so cm_step with
+bypass is not converged there, and the row is met in both runs. Taking
+bypass off cm_step adds about seven minutes to the last run to end, which
+would bring ``.ci/run`` near the two hours that CI allows, so it stays on
+until the run time is shortened elsewhere.
+

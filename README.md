@@ -115,14 +115,11 @@ extracted core, and none from a model. Each deck carries its own reltol
 (design notes 2.1), and the whole-core decks, offset aside, also set device
 bypass (design notes 3.19).
 
-The results are given in the following table. The modulator, sine,
-ota1_step (tt, ff_hot) and wakeup figures are from the run started at 08:08
-on the day of this landing. ota1_step at ss_cold, offset and cm_step are
-from the previous landing's run: the ota1_step deck is unchanged and gave
-the same figures to the last digit at tt and ff_hot, the offset deck is
-back to that run's settings after one sample missed DONE1 with bypass, and
-cm_step passed its row with bypass in the later run, whose figures were not
-kept.
+The results are given in the following table. The modulator, sine and
+wakeup figures are from the clean-clone run started at 08:08 on the day of
+this landing, and the ota1_step, offset and cm_step figures from the
+clean-clone run started at 10:31 (green, on the same decks apart from the
+offset deck, which is back to 3e-4 without bypass).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -134,7 +131,7 @@ kept.
 | input_offset (3σ of 30 samples) | ±24 | mV | -15.7 | | | met |
 | power | ≤ 0.8 | mW | 0.321 | | | met |
 | power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
-| cm_stability | ≤ 50 | mV | 18.3 | 18.6 | 18.7 | met |
+| cm_stability | ≤ 50 | mV | 18.9 | 28.8 | 25.1 | met |
 | second_integrator_dc | ≤ 30 | mV | 9.4 | 7.5 | 5.9 | met |
 | second_integrator_neg | ≤ 30 | mV | 11.0 | 8.9 | 10.0 | met |
 | loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
@@ -156,27 +153,32 @@ reconstruction still holds, because it uses the charge left on Ci1. Its
 design notes 3.16), and the row is met at both tolerances. The
 finest_step_vbn_shift rows move VBN_CM 45 mV either side of VREF_CM on the
 extracted driver (review case T3, design notes 3.20), and the ss_cold miss
-is listed in signoff/pending. The planted circuit fault (bias replica diode
-ten times too wide) is caught by finest_step_direction.
+is listed in signoff/pending. cm_step with bypass read 18.9, 28.8 and 25.1 mV against
+18.3, 18.6 and 18.7 mV without it, so its ss_cold and ff_hot figures moved
+by more than a tenth of their margin and are not converged (design notes
+3.19). The planted circuit fault (bias replica diode ten times too wide) is
+caught by finest_step_direction.
 
 The analysis time of each run is given in seconds in the following table,
-from the run started at 08:08 (ten runs sharing the 8 cores), with the
-previous landing's run at 1e-4 and without bypass in parentheses.
+from the run started at 08:08 (ota1_step, offset and cm_step from the run
+started at 10:31, ten runs sharing the 8 cores), with the previous
+landing's run at 1e-4 and without bypass in parentheses.
 
 | Bench | reltol | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_step | 1e-5 | 5156 (4723) | about 5700 (5808) | 3389 (2862) |
-| offset (each of 30) | 3e-4 | 210 to 353 with bypass (253 to 464) | | |
+| ota1_step | 1e-5 | 5156 (4723) | 5886 (5808) | 3389 (2862) |
+| offset (each of 30) | 3e-4 | 241 to 473 (253 to 464) | | |
 | modulator_dc | 3e-4, bypass | 3720 (6857) | 4070 (7240) | 2315 (3734) |
 | modulator_neg | 3e-4, bypass | 3363 (6310) | 3612 (6938) | 2164 (3776) |
 | modulator_sine, 18 integrations | 3e-4, bypass | 3987 (7485 for 32) | | |
 | wakeup | 1e-3 | 745 (831) | 703 (818) | 504 (551) |
+| cm_step | 3e-4, bypass | 1494 (1955) | 1776 (2175) | 1085 (1293) |
 
 The specification aims CI at 30 minutes and the plan allows 75. On this
 machine at its present speed one integration of the whole core costs about
 270 s of one core at 1e-4, and eight runs at once go about 1.4 times slower
 than one alone. The run started at 08:08 took 106 minutes from start to
-end (design notes 3.19). It was bound by ota1_step at ss_cold, about 95
+end, and the one started at 10:31 took 109 minutes (design notes 3.19). It was bound by ota1_step at ss_cold, about 95
 minutes among ten runs, and by cm_step, which `signoff run` starts last
 because its row is the last of the whole-core rows. The run time stays open
 (signoff/pending, ci_time).
