@@ -1326,3 +1326,158 @@ bypass off cm_step adds about seven minutes to the last run to end, which
 would bring ``.ci/run`` near the two hours that CI allows, so it stays on
 until the run time is shortened elsewhere.
 
+3.21 One-shot pulse width against wiring
+----------------------------------------
+
+The change proposed at the end of 3.15, a ramp capacitor large against its
+wiring with the starve current scaled to keep the pulse width and a stronger
+drive of the level-3 steering gates, was tried on copies of the netlists
+before drawing it. The sizes were set in a copy of the driver's schematic
+netlist and in a copy of the extracted netlist of the present drawing, so
+the extracted figures carry today's wiring and none of the wiring that the
+larger devices would add. Each level was fired alone in the scratch
+testbench of 3.15, with one driver for each level and its own kit inverters
+on CMP_P and CMP_N, both outputs held at VCM through 1 kOhm and 0.5 pF, and
+reltol 1e-5. The present driver was run with ``signoff sim`` (extracted and
+with ``--schematic``) and the edited copies with the same decks in ngspice.
+Steps are referred to Vg1 with the CMP_P and CMP_N pulses averaged, and
+fire_p is its width at half supply.
+
+The sets of sizes are given in the following table, with widths in um and
+lengths unchanged. The loop devices are the delay-line inverter (MPDLY,
+MNDLY), both squaring inverters (MPSQA, MNSQA, MPSQB, MNSQB) and the reset
+side of each latch (MPRSTA, MPRSTB, MNRSTA, MNRSTB). They and the gate
+drivers (MPGSNK and MNGSNK of a level) and selects (its NAND and inverter)
+are given as factors on today's widths.
+
+=====  =========  =====  =====  =====  ====  =========================  =================================
+Set    Ramp MIM   MPSTV  MPRMP  MNRMP  Loop  Level-3 drivers, select    Other levels
+=====  =========  =====  =====  =====  ====  =========================  =================================
+Now    1.8 x 1.8  4.5    0.84   0.84   1     P 1, N 1, select 1         none
+C4     4 x 4      16.2   3.02   0.84   1     P 1, N 1, select 1         none
+A      5 x 5      26.1   3.36   1.68   4     P 4, N 2, select 2         none
+B      6 x 6      37.8   5.04   2.52   8     P 4, N 4, select 4         level-2 drivers and select 4
+C      6 x 6      37.8   5.04   2.52   8     P 8, N 2, select 4         as B, level-1 select 4
+D      6 x 6      37.8   5.04   2.52   8     P 4, N 8, select 4         as C
+=====  =========  =====  =====  =====  ====  =========================  =================================
+
+The steps and pulse widths at tt are given in the following table.
+
+=====  ==========  ========  ========  ========  ========  ========
+Set    View        Level 0   Level 1   Level 2   Level 3   fire_p
+                   (mV)      (mV)      (mV)      (mV)      (ns)
+=====  ==========  ========  ========  ========  ========  ========
+Now    schematic   150.5     18.28     2.03      0.231     0.76
+Now    extracted   323.4     46.38     3.17      0.189     1.56
+C4     schematic   155.6     18.90     2.09      0.233     0.78
+C4     extracted   275.3     40.55     2.48      0.142     1.32
+A      schematic   140.8     17.11     1.90      0.369     0.71
+A      extracted   190.8     30.32     1.05      0.237     0.90
+B      schematic   136.7     16.62     1.86      0.304     0.69
+B      extracted   172.0     28.02     1.88      0.196     0.81
+C      schematic   135.7     16.65     1.84      0.391     0.68
+C      extracted   171.2     28.80     1.87      0.280     0.81
+D      schematic   135.7     16.65     1.84      0.268     0.68
+D      extracted   171.2     28.80     1.88      0.186     0.81
+=====  ==========  ========  ========  ========  ========  ========
+
+Sets Now and C were also run at the other two corners, with the figures of
+the following table.
+
+=========  ==========  ====  ========  ========  ========  ========  ========
+Corner     View        Set   Level 0   Level 1   Level 2   Level 3   fire_p
+                             (mV)      (mV)      (mV)      (mV)      (ns)
+=========  ==========  ====  ========  ========  ========  ========  ========
+ss_cold    schematic   Now   191.6     22.13     2.23      0.303     1.29
+ss_cold    extracted   Now   381.0     49.34     2.46      0.261     2.44
+ss_cold    schematic   C     158.0     18.46     1.94      0.417     1.06
+ss_cold    extracted   C     190.3     28.27     1.63      0.296     1.24
+ff_hot     schematic   Now   136.7     16.57     1.75      0.175     0.53
+ff_hot     extracted   Now   314.4     46.75     3.35      0.168     1.18
+ff_hot     schematic   C     131.9     16.14     1.71      0.352     0.52
+ff_hot     extracted   C     173.3     30.09     1.90      0.274     0.63
+=========  ==========  ====  ========  ========  ========  ========  ========
+
+The delays around the loop of the P one-shot at tt, each between the
+half-supply crossings of the nets named, are given in ps in the following
+table. The ramp delay runs from the fall of delay_in to the rise of ramp.
+
+=====  ==========  =============  =====  ==============  ==============  ===============
+Set    View        pulse_p to     Ramp   ramp to ramp_b  ramp_b to       reset to
+                   delay_in                              reset           pulse_p
+=====  ==========  =============  =====  ==============  ==============  ===============
+Now    schematic   61             505    89              56              68
+Now    extracted   157            852    252             178             174
+C4     schematic   82             513    88              55              68
+C4     extracted   176            650    222             159             172
+C      schematic   31             538    47              54              37
+C      extracted   41             612    66              69              49
+=====  ==========  =============  =====  ==============  ==============  ===============
+
+The larger capacitor does what 3.15 expected of it. At 6 um the ramp takes
+14% longer extracted than on the schematic, against 69% today, but the
+capacitor alone (set C4) left fire_p 1.7 times as wide, because the loop
+gates are of minimum size and their nets carry 5 to 10 fF of wiring with
+couplings between nets that switch in opposite directions. With the loop
+devices eight times wider their delays grow by 28 to 40% instead of 2.6 to
+3.2 times, and fire_p of set C is 17 to 21% wider extracted at the three
+corners, against 1.9 to 2.2 times today.
+
+Level 0 follows the pulse width with a little more, at 1.20 to 1.31 times
+its schematic step in set C. Level 1 stays at 1.53 to 1.86 times. Its
+internal nodes (3.15) and its select chain carry wiring that the pulse width
+does not account for, and the level-1 select sized four times (set C against
+set B) did not change it (28.8 against 28.0 mV at tt). Level 2 comes within
+16% of its schematic step once its own gate drivers and select are sized
+four times. With the level-3 sizes alone (set A) it fell to 0.55 times its
+schematic step, because the shorter pulse no longer covers the slow rise of
+its steering gates.
+
+Level 3 reads 0.69 to 0.78 times its schematic step in sets C and D, and its
+schematic step grows with the stronger drive, from 0.231 to 0.391 mV at tt
+and from 0.175 to 0.352 mV at ff_hot in set C, above the 0.35 mV bound of
+finest_step_size at every corner in this testbench. With VBN_CM 0.45 V below
+VREF_CM, which turns the sinks off, set B gave 0.002 mV on level 3, so its
+step is carried by the sink current and not by charge injected as the gates
+switch. The steering device and the eight split devices of level 3 carry
+about 0.1 uA each, near weak inversion, so the share of the steering device
+grows steeply with its gate voltage above VCM. At the end of each pulse on_b
+rises and kicks gsnk_out up through the gate-drain capacitance of its driver
+before the pull-down discharges it. gsnk_out peaks at 1.16 V today and at
+1.25 V with set C on the schematic, against 0.98 and 1.11 V extracted. A
+stronger pull-up therefore adds to the step's reliance on this overshoot
+instead of removing it, and a stronger pull-down (set D) shortens the step
+in both views alike.
+
+Wiring was removed from copies of the extracted netlist of set C at tt, as
+in 3.15, with the level-3 steps of the following table (0.391 mV on the
+schematic).
+
+================================================  =========  ============
+Wiring removed                                    Removed    Level 3
+                                                  (fF)       (mV)
+================================================  =========  ============
+none                                              0          0.280
+all of the level-3 gate nets (gsnk_*_p3, n3)      20.3       0.406
+between level-3 gate nets and other gate nets     10.4       0.355
+to VSS, VCM and VDD only                          7.7        0.299
+================================================  =========  ============
+
+Most of the loss is the coupling between gate nets, such as gsnk_out_p3 to
+gsnk_dump_p3 (2.2 fF), whose opposite kick at the end of the pulse cancels
+the overshoot.
+
+No set brings all four levels within 15% of the schematic. Level 3 stays 22
+to 36% below its schematic step in sets A to D, and set C, the closest, puts
+the schematic's finest step above 0.35 mV. The schematic and the drawing
+were therefore left unchanged, and the whole-core benches keep the driver's
+schematic. Two changes beyond the sizes above are needed. The level-3
+steering gate needs a high level that holds at VCM through the end of the
+pulse, so that the finest step no longer follows an overshoot. A clamp or a
+driver that holds that level changes the topology of the level-3 cell and
+waits for a design review. Steering and split devices long enough to work in
+strong inversion at 0.1 uA would be a change of sizes only, and were not
+tried. Level 1 needs its units beside their switches, as in the second
+drawing of 3.15, and a select chain that its wiring does not slow. The ramp
+capacitor and loop sizes of set C can be drawn with them, with the level-3
+gate nets kept apart in the channel.
