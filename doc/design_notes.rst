@@ -1348,7 +1348,9 @@ lengths unchanged. The loop devices are the delay-line inverter (MPDLY,
 MNDLY), both squaring inverters (MPSQA, MNSQA, MPSQB, MNSQB) and the reset
 side of each latch (MPRSTA, MPRSTB, MNRSTA, MNRSTB). They and the gate
 drivers (MPGSNK and MNGSNK of a level) and selects (its NAND and inverter)
-are given as factors on today's widths.
+are given as factors on today's widths. Set E is set C with the steering,
+dump and split devices of level 3 (MNSTP3, MNSDP3, MNSPP3 and those of the
+N side) 4 um long instead of 0.5 um.
 
 =====  =========  =====  =====  =====  ====  =========================  =================================
 Set    Ramp MIM   MPSTV  MPRMP  MNRMP  Loop  Level-3 drivers, select    Other levels
@@ -1359,6 +1361,7 @@ A      5 x 5      26.1   3.36   1.68   4     P 4, N 2, select 2         none
 B      6 x 6      37.8   5.04   2.52   8     P 4, N 4, select 4         level-2 drivers and select 4
 C      6 x 6      37.8   5.04   2.52   8     P 8, N 2, select 4         as B, level-1 select 4
 D      6 x 6      37.8   5.04   2.52   8     P 4, N 8, select 4         as C
+E      6 x 6      37.8   5.04   2.52   8     as C, split and steer L 4  as C
 =====  =========  =====  =====  =====  ====  =========================  =================================
 
 The steps and pulse widths at tt are given in the following table.
@@ -1379,9 +1382,11 @@ C      schematic   135.7     16.65     1.84      0.391     0.68
 C      extracted   171.2     28.80     1.87      0.280     0.81
 D      schematic   135.7     16.65     1.84      0.268     0.68
 D      extracted   171.2     28.80     1.88      0.186     0.81
+E      schematic   135.8     16.65     1.84      0.144     0.68
+E      extracted   171.2     28.80     1.87      0.155     0.81
 =====  ==========  ========  ========  ========  ========  ========
 
-Sets Now and C were also run at the other two corners, with the figures of
+Sets Now, C and E were also run at the other two corners, with the figures of
 the following table.
 
 =========  ==========  ====  ========  ========  ========  ========  ========
@@ -1392,10 +1397,14 @@ ss_cold    schematic   Now   191.6     22.13     2.23      0.303     1.29
 ss_cold    extracted   Now   381.0     49.34     2.46      0.261     2.44
 ss_cold    schematic   C     158.0     18.46     1.94      0.417     1.06
 ss_cold    extracted   C     190.3     28.27     1.63      0.296     1.24
+ss_cold    schematic   E     158.0     18.46     1.94      0.187     1.06
+ss_cold    extracted   E     190.3     28.27     1.63      0.197     1.24
 ff_hot     schematic   Now   136.7     16.57     1.75      0.175     0.53
 ff_hot     extracted   Now   314.4     46.75     3.35      0.168     1.18
 ff_hot     schematic   C     131.9     16.14     1.71      0.352     0.52
 ff_hot     extracted   C     173.3     30.09     1.90      0.274     0.63
+ff_hot     schematic   E     132.0     16.14     1.71      0.139     0.52
+ff_hot     extracted   E     173.3     30.10     1.90      0.151     0.63
 =========  ==========  ====  ========  ========  ========  ========  ========
 
 The delays around the loop of the P one-shot at tt, each between the
@@ -1467,17 +1476,26 @@ Most of the loss is the coupling between gate nets, such as gsnk_out_p3 to
 gsnk_dump_p3 (2.2 fF), whose opposite kick at the end of the pulse cancels
 the overshoot.
 
-No set brings all four levels within 15% of the schematic. Level 3 stays 22
-to 36% below its schematic step in sets A to D, and set C, the closest, puts
-the schematic's finest step above 0.35 mV. The schematic and the drawing
-were therefore left unchanged, and the whole-core benches keep the driver's
-schematic. Two changes beyond the sizes above are needed. The level-3
-steering gate needs a high level that holds at VCM through the end of the
-pulse, so that the finest step no longer follows an overshoot. A clamp or a
-driver that holds that level changes the topology of the level-3 cell and
-waits for a design review. Steering and split devices long enough to work in
-strong inversion at 0.1 uA would be a change of sizes only, and were not
-tried. Level 1 needs its units beside their switches, as in the second
-drawing of 3.15, and a select chain that its wiring does not slow. The ramp
-capacitor and loop sizes of set C can be drawn with them, with the level-3
-gate nets kept apart in the channel.
+Set E takes the other way out. With its steering, dump and split devices 4
+um long, level 3 works further from weak inversion and the share of the
+steering device follows the overshoot much less. Level 3 then reads 1.07,
+1.06 and 1.09 times its schematic step at tt, ss_cold and ff_hot, and
+gsnk_out peaks at 1.13 V on the schematic at tt. The schematic step falls to
+0.139 to 0.187 mV, with a spread of 1.35 across the corners against 1.73
+today. A 45 mV shift of VBN_CM moved the finest step by about a third
+(3.20), which would leave the smallest step near 0.1 mV, so the level-3 sink
+current would have to rise by about a sixth with these sizes. This was not
+run.
+
+No set brings all four levels within 15% of the schematic. Set E comes
+within 9% on level 3 and 16% on level 2 at every corner, but level 1 stays
+at 1.5 times or more and level 0 at 1.2 times or more of its schematic step
+in every set. The schematic and the drawing were therefore left unchanged,
+and the whole-core benches keep the driver's schematic. Level 1 needs its
+units beside their switches, as in the second drawing of 3.15, and a select
+chain that its wiring does not slow. Level 0 follows fire_p, whose remaining
+excess lies in the loop gates and the ramp wiring, so it needs wider loop
+devices still or loop nets drawn further apart. No change of topology was
+found to be needed. The sizes of set E, with the level-3 sink current
+raised, are the starting point for the next schematic, and its drawing must
+keep the level-3 gate nets apart in the channel.
