@@ -1,4 +1,4 @@
-* cm_step: first integrator, 12 integrations, 200 mV common-mode kick on Vo1
+* cm_step: first integrator, common-mode kick on Vo1, read 8 cycles later
 .param en_time = 10n
 .param reset_cycles = 2
 .param kick_time = {(reset_cycles+3)*period + 20n}
@@ -20,7 +20,7 @@ ikick_n   0 vo1n pulse(0 7.2u {kick_time} 0.2n 0.2n 5n 1)
 
 * nodes the figures need, so that the run keeps no other vectors
 .save v(vo1p) v(vo1n) v(vcm)
-.tran 0.1n {(reset_cycles+12)*period} 0 2n
+.tran 0.1n {kick_time+8*period+10n} 0 2n
 .control
 set num_threads=1
 run

@@ -1247,16 +1247,16 @@ cm_step, which ``signoff run`` starts last, ended last. The whole-core
 figures of that run are given in the following table, with the previous
 run's figures (1e-4, no bypass, sine over 32 integrations) in parentheses.
 
-==============  =======  ==============  ===========  ===========  ============
-Bench           Corner   recon_error_mv  v2_track_mv  loop_errors  Analysis (s)
-==============  =======  ==============  ===========  ===========  ============
-modulator_dc    tt       0.393 (0.33)    9.37 (8.9)   0            3720
-modulator_dc    ss_cold  2.940 (0.57)    7.55 (8.5)   0            4070
-modulator_dc    ff_hot   0.323 (0.09)    5.90 (5.1)   0            2315
-modulator_neg   tt       0.021 (0.03)    10.97 (11.8) 0            3363
-modulator_neg   ss_cold  0.048 (1.24)    8.90 (7.5)   0            3612
-modulator_neg   ff_hot   0.154 (0.34)    10.04 (5.9)  0            2164
-==============  =======  ==============  ===========  ===========  ============
+==============  =======  ==============  ============  ===========  ============
+Bench           Corner   recon_error_mv  v2_track_mv   loop_errors  Analysis (s)
+==============  =======  ==============  ============  ===========  ============
+modulator_dc    tt       0.393 (0.33)    9.37 (8.9)    0            3720
+modulator_dc    ss_cold  2.940 (0.57)    7.55 (8.5)    0            4070
+modulator_dc    ff_hot   0.323 (0.09)    5.90 (5.1)    0            2315
+modulator_neg   tt       0.021 (0.03)    10.97 (11.8)  0            3363
+modulator_neg   ss_cold  0.048 (1.24)    8.90 (7.5)    0            3612
+modulator_neg   ff_hot   0.154 (0.34)    10.04 (5.9)   0            2164
+==============  =======  ==============  ============  ===========  ============
 
 modulator_sine read a window error of 0.313 mV (0.39 mV over 32
 integrations) with no DONE1 missed, in 3987 s. Every move is within a tenth
@@ -1499,3 +1499,94 @@ devices still or loop nets drawn further apart. No change of topology was
 found to be needed. The sizes of set E, with the level-3 sink current
 raised, are the starting point for the next schematic, and its drawing must
 keep the level-3 gate nets apart in the channel.
+
+3.22 First integrator and common mode at the crossings
+------------------------------------------------------
+
+ota1_step and cm_step were run once at each crossing corner of
+crossings/crossings.toml (``signoff sim``, schematic with the drawn
+comparator extracted, at the decks' own tolerances, nine runs sharing the
+machine). The figures are given in the following table.
+
+========================  =======  ===========  ======  ===========  ===============
+Crossing                  done_ns  residual_mv  Missed  cm_error_mv  Analysis (s)
+========================  =======  ===========  ======  ===========  ===============
+ff, 1.62 V, 125 C, low    45.3     0.884        0       35.2         2446 / 1212
+ss, 1.62 V, -40 C, low    125      0.420        1       30.5         3888 / 2005
+ff, 1.98 V, 125 C, high   49.8     0.924        0       16.6         2675 / 1352
+========================  =======  ===========  ======  ===========  ===============
+
+cm_stability holds at every crossing (50 mV row). Its largest error is at ff
+and 1.62 V, the fast corner for which review case T2 expected the static
+common-mode error to grow. At ss and -40 C one of the five steps ends
+without DONE1, as at ss_cold (3.13). At both fast crossings the residual
+misses the 0.6 mV row, with every step ended by DONE1 within 50 ns. The
+short ready wait of the fast corners, suspected in 3.6 of letting the latch
+decide before the preamp has settled, is the likely cause. The ready wait
+was run longer and shorter in 3.25. Both misses are listed in
+signoff/pending (corner_crossings).
+
+3.23 First-integrator step at 3e-5, and the run time
+----------------------------------------------------
+
+ota1_step is the costliest deck per simulated nanosecond, because it runs
+at 1e-5 for its residual (2.1). It was rerun at 3e-5 at each corner
+(``signoff sim``, schematic with the drawn comparator extracted, nine runs
+sharing the machine) and compared with the clean-clone run at 1e-5 of 3.19
+in the following table.
+
+=========  ==============  ==================  ======  ============
+Corner     done_ns         residual_mv         Missed  Analysis (s)
+           3e-5 / 1e-5     3e-5 / 1e-5         3e-5    3e-5
+=========  ==============  ==================  ======  ============
+tt         85.6 / 82.8     0.389 / 0.520       0       2795
+ss_cold    125 / 125       0.315 / 0.303       1       3010
+ff_hot     43.6 / 43.6     0.602 / 0.560       0       1786
+=========  ==============  ==================  ======  ============
+
+At 3e-5 the residual moves by 0.13 mV at tt, more than a tenth of its limit,
+and at ff_hot it reads 0.602 mV, above the 0.6 mV row. Only ss_cold agrees
+within the rule of 2.1, so the deck stays at 1e-5. The residual is set by
+the last few decisions of the finest level, so a small change of the
+solver's steps changes which pulse is the last, and the figure moves by a
+fraction of the finest step.
+
+A scratch model of the sign-off's schedule, not kept in the project, was
+fitted to the clean-clone run of 3.19, in which every run's start and end
+were read from its folder. It starts runs in the order of the rows, as
+``signoff run`` does, and shares the eight cores among the runs in progress
+with a slowdown of 1.4 at full load. It gives 99 minutes for that run (108
+measured) with ten slots, and 99 to 106 minutes with 8 to 20 slots, so the
+slot count does not shorten it. With ota1_step at 3e-5 at every corner it
+gives 89 minutes, and with 3e-5 at ss_cold alone 95 minutes. cm_step, which
+starts after the thirty offset samples and the wakeup runs, ends last in
+every case. The run time is therefore bound by the sum of the work, of which
+ota1_step at 1e-5 takes a quarter, and it can only come down with a residual
+that is far enough from its limit to allow a looser tolerance, and with
+DONE1 met at ss_cold, where the runs that miss it take the longest.
+
+3.24 Wake-up with the sink bias started at VDD
+----------------------------------------------
+
+The wakeup bench starts VBN_CM of both integrators at VDD with
+sink_start_high = 1, the start opposite to the leakage of a long
+power-down, so the reset's replica preset must pull it down before the
+common modes are read. It was run at each corner (``signoff sim --at
+sink_start_high=1``, schematic with the drawn comparator extracted, reltol
+1e-3, eight runs sharing the machine), with the figures of the following
+table.
+
+=========  ============  ============  ============  ==========
+Corner     vo1_cm (V)    vo2_cm (V)    vg1_cm (V)    pd (uA)
+=========  ============  ============  ============  ==========
+tt         0.874         0.852         0.591         0.088
+ss_cold    0.871         0.873         0.583         0.066
+ff_hot     0.914         0.844         0.627         8.75
+=========  ============  ============  ============  ==========
+
+Every common mode is within its window and within 12 mV of the start at
+ground. The rows wake_cm_first_preset_high, wake_cm_second_preset_high and
+wake_cm_virtual_ground_preset_high now judge this start at every corner.
+The power-down current at ff_hot is above 8 uA with either start (8.66 and
+8.75 uA), which leaves less than 1.3 uA of the 10 uA row to the
+sequencer's cells.

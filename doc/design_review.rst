@@ -34,8 +34,9 @@ R4   serious   A finest step set at tt grows 1.8 to 2.1     Finest step at most 
                times at ss_cold and, with dumped charge and dumped charge at most 10% of a step, and a     steps of both signs; test
                comparator offset, breaks 0.6 mV.            current-starved pulse width preferred.         ``test_step_figures_pick_the_worst``
 R5   serious   After a long power-down the CMFB sink bias   Replica bias presets the sink bias in power-   ``wakeup`` bench (common modes after the
-               has leaked away and the outputs lose their   down and reset, the clock runs in reset, and   release); CMFB RST preset
-               common mode within a few integrations.       reset is held two cycles after the bias.
+               has leaked away and the outputs lose their   down and reset, the clock runs in reset, and   release, CMFB RST preset), rows wake_cm_*
+               common mode within a few integrations.       reset is held two cycles after the bias.       with the sink bias started at ground and
+                                                                                                           at VDD
 R6   serious   Offset row from 30 samples fails for most    Total sigma budget 6 mV, LVT preamp pair of    ``offset`` bench, 30 fixed-seed samples
                seed sets at a true sigma of 8 mV.           at least 16 um2 per device in two instances.
 R7   minor     Cell leakage at ff_hot, 125 C, exceeds the   6 uA for cells, smallest drive cells, cells    ``wakeup`` pd_current_ua at ff_hot
