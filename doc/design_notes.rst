@@ -1590,3 +1590,35 @@ wake_cm_virtual_ground_preset_high now judge this start at every corner.
 The power-down current at ff_hot is above 8 uA with either start (8.66 and
 8.75 uA), which leaves less than 1.3 uA of the 10 uA row to the
 sequencer's cells.
+
+3.25 Ready wait longer and shorter
+----------------------------------
+
+The ready wait of ota_control4 is a line of three kit delay cells, so it
+follows the logic's corner while the preamp follows its bias current. Two
+scratch versions of ota_control4 were run with ota1_step (``signoff sim``,
+schematic with the drawn comparator extracted, reltol 1e-5, up to nine runs
+sharing the machine): a longer wait with the third delay cell
+dlygate4sd3_1 in place of dlygate4sd2_1, and a shorter one with buf_2 in
+place of the clkdlybuf4s50_1 of the second stage. The figures are given in
+the following table, against the clean-clone run of 3.19.
+
+=========  ==========  =======  ===========  ======  ============
+Corner     Wait        done_ns  residual_mv  Missed  Analysis (s)
+=========  ==========  =======  ===========  ======  ============
+tt         present     82.8     0.520        0       5223
+tt         longer      84.7     0.425        0       3566
+tt         shorter     84.7     0.582        0       3297
+ss_cold    present     125      0.303        1       5902
+ss_cold    shorter     119.0    0.244        0       3935
+ff_hot     present     43.6     0.560        0       3365
+ff_hot     longer      47.4     0.774        0       2220
+=========  ==========  =======  ===========  ======  ============
+
+The longer wait made the ff_hot residual worse, so a preamp decision taken
+too early is not what sets it, and the cause suspected in 3.6 and 3.22 is
+not confirmed. At ss_cold the shorter wait ended every step with DONE1, in
+119 ns against the 110 ns row, and at tt the DONE time did not move with
+either wait. Neither version was kept. cm_step now ends 10 ns after its
+reading at 3270 ns instead of at 3500 ns, and read 18.856 mV at tt
+(``signoff sim``), as in 3.19.
