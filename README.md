@@ -115,11 +115,9 @@ extracted core, and none from a model. Each deck carries its own reltol
 (design notes 2.1), and the whole-core decks, offset aside, also set device
 bypass (design notes 3.19).
 
-The results are given in the following table. The modulator, sine and
-wakeup figures are from the clean-clone run started at 08:08 on the day of
-this landing, and the ota1_step, offset and cm_step figures from the
-clean-clone run started at 10:31 (green, on the same decks apart from the
-offset deck, which is back to 3e-4 without bypass).
+The results are given in the following table, from the clean-clone run
+started at 18:18 on the day of this landing, whose whole-core figures agree
+with the two runs before it to the printed digits.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -142,6 +140,9 @@ offset deck, which is back to 3e-4 without bypass).
 | wake_cm_first | 0.8 to 1.0 | V | 0.869 | 0.871 | 0.925 | met |
 | wake_cm_second | 0.8 to 1.0 | V | 0.853 | 0.867 | 0.837 | met |
 | wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.586 | 0.587 | 0.634 | met |
+| wake_cm_first_preset_high | 0.8 to 1.0 | V | 0.874 | 0.871 | 0.914 | met |
+| wake_cm_second_preset_high | 0.8 to 1.0 | V | 0.852 | 0.873 | 0.844 | met |
+| wake_cm_virtual_ground_preset_high | 0.55 to 0.65 | V | 0.591 | 0.583 | 0.627 | met |
 | comparator_offset (comparator.toml, extracted) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met |
 | finest_step_extracted (pulse_driver4.toml) | ≥ 0.1 | mV | 0.181 | 0.244 | 0.157 | met |
 | finest_step_vbn_shift (pulse_driver4.toml) | ≥ 0.1 | mV | 0.124 | 0.167 | 0.114 | met |
@@ -159,28 +160,36 @@ by more than a tenth of their margin and are not converged (design notes
 3.19). The planted circuit fault (bias replica diode ten times too wide) is
 caught by finest_step_direction.
 
+The preset_high rows start the CMFB sink bias at VDD instead of at ground
+(design notes 3.24). At the crossing corners, outside CI, ota1_step misses
+its residual row at both fast crossings (0.884 and 0.924 mV) and DONE1 at
+the slow one, and cm_step meets its row at all three (design notes 3.22).
+
 The analysis time of each run is given in seconds in the following table,
-from the run started at 08:08 (ota1_step, offset and cm_step from the run
-started at 10:31, ten runs sharing the 8 cores), with the previous
-landing's run at 1e-4 and without bypass in parentheses.
+from the run started at 18:18, with ten runs sharing the 8 cores.
 
 | Bench | reltol | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_step | 1e-5 | 5156 (4723) | 5886 (5808) | 3389 (2862) |
-| offset (each of 30) | 3e-4 | 241 to 473 (253 to 464) | | |
-| modulator_dc | 3e-4, bypass | 3720 (6857) | 4070 (7240) | 2315 (3734) |
-| modulator_neg | 3e-4, bypass | 3363 (6310) | 3612 (6938) | 2164 (3776) |
-| modulator_sine, 18 integrations | 3e-4, bypass | 3987 (7485 for 32) | | |
-| wakeup | 1e-3 | 745 (831) | 703 (818) | 504 (551) |
-| cm_step | 3e-4, bypass | 1494 (1955) | 1776 (2175) | 1085 (1293) |
+| ota1_step | 1e-5 | 4926 | 5545 | 3107 |
+| offset (each of 30) | 3e-4 | 262 to 431 | | |
+| modulator_dc | 3e-4, bypass | 3439 | 3928 | 2138 |
+| modulator_neg | 3e-4, bypass | 3049 | 3517 | 2108 |
+| modulator_sine, 18 integrations | 3e-4, bypass | 3802 | | |
+| wakeup, sink bias at ground | 1e-3 | 835 | 801 | 537 |
+| wakeup, sink bias at VDD | 1e-3 | 725 | 693 | 489 |
+| cm_step | 3e-4, bypass | 1576 | 1741 | 1144 |
+| finest_step | 1e-5 | 61 | 56 | 70 |
 
-The specification aims CI at 30 minutes and the plan allows 75. On this
-machine at its present speed one integration of the whole core costs about
-270 s of one core at 1e-4, and eight runs at once go about 1.4 times slower
-than one alone. The run started at 08:08 took 106 minutes from start to
-end, and the one started at 10:31 took 109 minutes (design notes 3.19). It was bound by ota1_step at ss_cold, about 95
-minutes among ten runs, and by cm_step, which `signoff run` starts last
-because its row is the last of the whole-core rows. The run time stays open
+The total is about 54,700 s, and the longest single run is ota1_step at
+ss_cold. The specification aims CI at 30 minutes and the plan allows 75.
+On this machine one integration of the whole core costs about 270 s of one
+core at 1e-4, and eight runs at once go about 1.4 times slower than one
+alone. The run started at 18:18 took 105 minutes from start to end, and
+cm_step at ss_cold, which `signoff run` starts last because its row is the
+last of the whole-core rows, ended last. The run time is bound by the sum of
+the work and not by the number of slots (design notes 3.23). ota1_step
+takes a quarter of it and stays at 1e-5, because at 3e-5 its residual moved
+by 0.13 mV at tt and read 0.602 mV at ff_hot. The run time stays open
 (signoff/pending, ci_time).
 
 ## 4. Set-up and use
