@@ -1521,10 +1521,10 @@ and 1.62 V, the fast corner for which review case T2 expected the static
 common-mode error to grow. At ss and -40 C one of the five steps ends
 without DONE1, as at ss_cold (3.13). At both fast crossings the residual
 misses the 0.6 mV row, with every step ended by DONE1 within 50 ns. The
-short ready wait of the fast corners, suspected in 3.6 of letting the latch
-decide before the preamp has settled, is the likely cause. The ready wait
-was run longer and shorter in 3.25. Both misses are listed in
-signoff/pending (corner_crossings).
+short ready wait of the fast corners was suspected in 3.6 of letting the
+latch decide before the preamp has settled, but a longer wait made the
+residual at ff_hot worse (3.25), so the cause is not known and no fix was
+found. Both misses are listed in signoff/pending (corner_crossings).
 
 3.23 First-integrator step at 3e-5, and the run time
 ----------------------------------------------------
@@ -1546,10 +1546,11 @@ ff_hot     43.6 / 43.6     0.602 / 0.560       0       1786
 
 At 3e-5 the residual moves by 0.13 mV at tt, more than a tenth of its limit,
 and at ff_hot it reads 0.602 mV, above the 0.6 mV row. Only ss_cold agrees
-within the rule of 2.1, so the deck stays at 1e-5. The residual is set by
-the last few decisions of the finest level, so a small change of the
-solver's steps changes which pulse is the last, and the figure moves by a
-fraction of the finest step.
+within the rule of 2.1, so the deck stays at 1e-5. The residual is likely
+set by the last few decisions of the finest level, so that a small change of
+the solver's steps changes which pulse is the last and moves the figure by a
+fraction of the finest step. The waveforms were not compared to confirm
+this.
 
 A scratch model of the sign-off's schedule, not kept in the project, was
 fitted to the clean-clone run of 3.19, in which every run's start and end
@@ -1558,12 +1559,14 @@ were read from its folder. It starts runs in the order of the rows, as
 with a slowdown of 1.4 at full load. It gives 99 minutes for that run (108
 measured) with ten slots, and 99 to 106 minutes with 8 to 20 slots, so the
 slot count does not shorten it. With ota1_step at 3e-5 at every corner it
-gives 89 minutes, and with 3e-5 at ss_cold alone 95 minutes. cm_step, which
-starts after the thirty offset samples and the wakeup runs, ends last in
-every case. The run time is therefore bound by the sum of the work, of which
-ota1_step at 1e-5 takes a quarter, and it can only come down with a residual
-that is far enough from its limit to allow a looser tolerance, and with
-DONE1 met at ss_cold, where the runs that miss it take the longest.
+gives 89 minutes, and with 3e-5 at ss_cold alone 95 minutes. cm_step at
+ss_cold, which starts after the thirty offset samples and the wakeup runs,
+ends last with ten slots and in the three cases with ota1_step at 3e-5, and
+ota1_step at ss_cold ends last with twelve or more slots. The run time is
+therefore bound by the sum of the work, of which ota1_step at 1e-5 takes a
+quarter, and it can only come down with a residual that is far enough from
+its limit to allow a looser tolerance, and with DONE1 met at ss_cold, where
+the runs that miss it take the longest.
 
 3.24 Wake-up with the sink bias started at VDD
 ----------------------------------------------
@@ -1606,19 +1609,19 @@ the following table, against the clean-clone run of 3.19.
 =========  ==========  =======  ===========  ======  ============
 Corner     Wait        done_ns  residual_mv  Missed  Analysis (s)
 =========  ==========  =======  ===========  ======  ============
-tt         present     82.8     0.520        0       5223
+tt         present     82.8     0.520        0       5156
 tt         longer      84.7     0.425        0       3566
 tt         shorter     84.7     0.582        0       3297
-ss_cold    present     125      0.303        1       5902
+ss_cold    present     125      0.303        1       5886
 ss_cold    shorter     119.0    0.244        0       3935
-ff_hot     present     43.6     0.560        0       3365
+ff_hot     present     43.6     0.560        0       3389
 ff_hot     longer      47.4     0.774        0       2220
 =========  ==========  =======  ===========  ======  ============
 
-The longer wait made the ff_hot residual worse, so a preamp decision taken
-too early is not what sets it, and the cause suspected in 3.6 and 3.22 is
+The longer wait made the ff_hot residual worse, so a decision taken before
+the preamp settles is unlikely to set it, and the cause suspected in 3.6 is
 not confirmed. At ss_cold the shorter wait ended every step with DONE1, in
-119 ns against the 110 ns row, and at tt the DONE time did not move with
+119 ns against the 110 ns row, and at tt the DONE time moved by 1.9 ns with
 either wait. Neither version was kept. cm_step now ends 10 ns after its
 reading at 3270 ns instead of at 3500 ns, and read 18.856 mV at tt
 (``signoff sim``), as in 3.19.

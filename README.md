@@ -116,8 +116,9 @@ extracted core, and none from a model. Each deck carries its own reltol
 bypass (design notes 3.19).
 
 The results are given in the following table, from the clean-clone run
-started at 18:18 on the day of this landing, whose whole-core figures agree
-with the two runs before it to the printed digits.
+started at 18:18 on the day of this landing. Its figures agree to the
+printed digits with those of the runs started at 08:08 and 10:31, which
+this table gave before.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -180,8 +181,8 @@ from the run started at 18:18, with ten runs sharing the 8 cores.
 | cm_step | 3e-4, bypass | 1576 | 1741 | 1144 |
 | finest_step | 1e-5 | 61 | 56 | 70 |
 
-The total is about 54,700 s, and the longest single run is ota1_step at
-ss_cold. The specification aims CI at 30 minutes and the plan allows 75.
+The total over the runs of signoff/dolstep.toml is about 54,700 s, and the
+longest single run is ota1_step at ss_cold. The specification aims CI at 30 minutes and the plan allows 75.
 On this machine one integration of the whole core costs about 270 s of one
 core at 1e-4, and eight runs at once go about 1.4 times slower than one
 alone. The run started at 18:18 took 105 minutes from start to end, and
