@@ -15,7 +15,7 @@ XSCHEM_NETS  := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 LOGIC_NETS   := $(addprefix build/logic/,$(addsuffix .spice,$(CONTROLS)))
 LAYOUTS      := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all deps netlists layout test sim sine signoff clean
+.PHONY: kick-sweep all deps netlists layout test sim sine signoff clean
 
 all: netlists
 
@@ -77,6 +77,20 @@ crossings: deps netlists
 	            --out build/crossings/$${bench}_$$corner | tee build/crossings_$${bench}_$$corner.log; \
 	    done; \
 	done
+
+# review case T1: first-OTA kicks of every alignment at ss_cold, six runs at
+# once (one ngspice thread each), outside CI
+KICK_SETS := 0 1 2 3 4 5
+
+kick-sweep: deps netlists
+	@mkdir -p build/kick_sweep
+	@for set in $(KICK_SETS); do \
+	    signoff sim sweeps/kick_sweep.toml ota1_kick_sweep --corner ss_cold --at kick_set=$$set \
+	        --out build/kick_sweep/set$$set > build/kick_sweep/set$$set.log 2>&1 & \
+	done; wait; status=0; \
+	for set in $(KICK_SETS); do \
+	    grep -H "^ota1_kick_sweep ss_cold kick_set=.*done_ns=" build/kick_sweep/set$$set.log || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec

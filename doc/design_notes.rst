@@ -1625,3 +1625,200 @@ not confirmed. At ss_cold the shorter wait ended every step with DONE1, in
 either wait. Neither version was kept. cm_step now ends 10 ns after its
 reading at 3270 ns instead of at 3500 ns, and read 18.856 mV at tt
 (``signoff sim``), as in 3.19.
+
+3.26 DONE1 time step by step, the second OTA and the bias lines
+---------------------------------------------------------------
+
+ota1_step was run at reltol 1e-4 in scratch copies (``signoff sim``,
+schematic with the drawn comparator extracted, seven or eight runs sharing
+the machine) in four forms: the full slice of the deck (A), the first
+integrator loaded by the second's sampling network alone, as in
+benches/sampling_fixture.sp (B), the full slice with the second integrator
+on a bias cell of its own (C), and the full slice with the second
+integrator on a supply of its own (D). The figures of each step, printed
+by ``python3 -m dolstep.post step --per-step`` from the records, are given
+in the following table as DONE1 time in ns and residual in mV. The kicks
+of the five steps are +1.2, -1.2, -0.4, -0.1 and +0.02 V, taken as the
+differential input minus the DAC level.
+
+========  =======  ==============  ==============  ==============  ==============  ==============  ============
+Form      Corner   Step 1          Step 2          Step 3          Step 4          Step 5          Analysis (s)
+========  =======  ==============  ==============  ==============  ==============  ==============  ============
+A         tt       53.9 / -0.024   83.3 / -0.358   95.3 / -0.379   44.9 / -0.366   85.7 / -0.380   1667
+B         tt       79.3 / -0.058   75.2 / -0.429   64.2 / -0.475   86.0 / -0.473   77.9 / -0.470   748
+C         tt       92.7 / -0.044   60.4 / -0.426   69.5 / -0.347   86.0 / -0.497   80.6 / -0.402   1844
+D         tt       53.8 / -0.024   83.2 / -0.445   95.4 / -0.373   44.9 / -0.383   85.7 / -0.454   1707
+A         ss_cold  117.8 / -0.248  111.5 / -0.283  107.3 / -0.116  107.6 / -0.125  87.4 / -0.081   1935
+B         ss_cold  110.9 / -0.302  99.4 / -0.354   114.8 / -0.093  88.3 / -0.218   112.0 / -0.131  750
+========  =======  ==============  ==============  ==============  ==============  ==============  ============
+
+A separate supply (D) leaves every DONE1 time within 0.1 ns of A. A
+separate bias cell (C) moves single steps by up to 39 ns in either
+direction, and its slowest step (92.7 ns) is within 3 ns of A's (95.3 ns).
+In A at tt (a scratch run that saved the bias lines) VB_PRE moved by -16
+to +16 mV and VBP by -18 to +4 mV while the first OTA ran, and by -16 to
++8 mV and -3 to +1 mV in the second's phase, with the mean of each within
+0.3 mV of its idle value, so the second OTA does not slow the
+first through the bias lines. The time of one step is set by the count of
+comparisons that its staircase needs, which changes from step to step by
+up to a factor of two at tt (44.9 to 95.3 ns in A), and a small change
+anywhere in the circuit changes which steps are slow. The 18.5 ns
+difference between the fixtures in 2.6 is of this kind, and so is the
+difference between reltol 1e-4 and 1e-5 at tt (95.3 ns here against
+82.8 ns in the clean-clone run of 3.19): the largest of five steps is not
+converged to a tenth of its margin at either tolerance. ota1_step keeps
+the full slice. A bound on the count over every alignment of a kick is
+what review case T1 asks for (3.27).
+
+Every residual of these runs is negative, for kicks of both signs, at
+-0.02 to -0.50 mV at tt. By the amplitude registers of ota_control4 the
+last decision before DONE1 has the sign of the first, which follows the
+kick, so with no offset the residual would change sign with the kick, and
+something in the circuit moves
+Vg1 below zero at DONE1 by a few tenths of a millivolt, while the drawn
+comparator alone reads -0.05 mV (signoff/comparator.toml). A shift of
+the trip point alone does not fit every step either (at ss_cold the
+positive first kick ends at -0.248 mV and the negative third at
+-0.116 mV). The cause is not traced. It is the larger part of the worst
+residual, since the largest finest step at tt is 0.238 mV (finest_step_size
+in the clean-clone run of 3.19).
+
+A scratch copy with 1.6 pF of MIM capacitance from each of VB_PRE and VBP
+to VDD (E, ss_cold, same tolerance) missed DONE1 in the first step, with
+the Vg1 common mode at 0.764 V at the first DONE, which points to bias
+lines not settled 550 ns after EN_BIAS (they were not saved in that run); its other four steps took 106.7,
+75.2, 67.4 and 83.0 ns. Decoupling of the bias lines is not kept.
+
+3.27 Kicks of every alignment at ss_cold (review case T1)
+---------------------------------------------------------
+
+Review case T1 asked for the worst alignment of a kick against the
+amplitude steps at ss_cold. benches/ota1_kick_sweep.sp is ota1_step with
+its five steps replaced by kicks of alternating sign whose size, taken as
+the differential input minus the DAC level, runs from 1.2 V (full scale
+against the opposite DAC level) down to 0.55 V in thirty even steps.
+0.65 V at the input moves Vg1 by about one level-3 step, so the thirty
+kicks put the zero crossing of the coarsest level at every point of that
+step. kick_set (0 to 5) takes every sixth kick, so each run spans the whole
+range. ``make kick-sweep`` ran the six sets at ss_cold, schematic with the
+drawn comparator extracted, reltol 1e-5 (the deck of ota1_step), six runs
+at once with up to two scratch runs sharing the machine; each took 4034
+to 4582 s of analysis. The figures of each kick, printed by the bench's
+post-processing with ``--per-step``, are given in the following table;
+a missed DONE1 means that the comparison loop was still running when the
+phase ended, 125 ns after its start.
+
+=====  ========  ========  ====  ==========  ===========
+Kick   Size (V)  kick_set  Step  DONE1 (ns)  Residual
+=====  ========  ========  ====  ==========  ===========
+0      +1.200    0         1     missed
+1      +1.178    1         1     missed
+2      +1.155    2         1     missed
+3      +1.133    3         1     missed
+4      +1.110    4         1     missed
+5      +1.088    5         1     missed
+6      -1.066    0         2     117.2       -0.301
+7      -1.043    1         2     97.4        -0.357
+8      -1.021    2         2     missed
+9      -0.998    3         2     121.9       -0.369
+10     -0.976    4         2     missed
+11     -0.953    5         2     115.3       -0.244
+12     +0.931    0         3     missed
+13     +0.909    1         3     99.6        -0.315
+14     +0.886    2         3     107.2       -0.340
+15     +0.864    3         3     106.9       -0.262
+16     +0.841    4         3     118.8       -0.292
+17     +0.819    5         3     118.8       -0.293
+18     -0.797    0         4     107.6       -0.389
+19     -0.774    1         4     missed
+20     -0.752    2         4     110.9       -0.251
+21     -0.729    3         4     82.7        -0.329
+22     -0.707    4         4     missed
+23     -0.684    5         4     111.3       -0.252
+24     +0.662    0         5     missed
+25     +0.640    1         5     missed
+26     +0.617    2         5     110.1       -0.389
+27     +0.595    3         5     79.6        -0.343
+28     +0.572    4         5     111.7       -0.394
+29     +0.550    5         5     108.7       -0.369
+=====  ========  ========  ====  ==========  ===========
+
+13 of the 30 kicks end their phase without DONE1, among them all six of
+the largest (1.09 to 1.2 V), which are also the first integration after
+the reset. Of the 17 that end, 9 take more than 110 ns (up to 121.9 ns)
+and 4 less than 100 ns (79.6 to 99.6 ns). The hand count of T1 (102 to
+140 ns at 3 to 4 ns a comparison) is borne out: at ss_cold DONE1 within
+110 ns needs fewer comparisons or shorter ones for every alignment, not
+only for the five steps of ota1_step. Every residual is negative (-0.24
+to -0.39 mV), as in 3.26 and for the cause in 3.28. The row stays listed
+under ota1_done_time in signoff/pending.
+
+3.28 Virtual ground at DONE1 and the comparator's enable lines
+--------------------------------------------------------------
+
+The first two steps of ota1_step were run at tt, reltol 1e-4, with the
+comparator's enables and outputs saved, once with the drawn comparator
+extracted (G1) and once with every cell on its schematic (G2), in scratch
+copies (``signoff sim``, with ``--schematic`` for G2). Vg1 was read from
+the records by a scratch script 0.3 ns before the last comparator
+decision of each step, at the DONE1 edge, and 3 ns later, after the
+Vg-side switches opened. The readings in mV are given in the following
+table.
+
+=====  ========================  ========================
+Run    Step 1                    Step 2
+=====  ========================  ========================
+G1     +0.382, -0.024, +0.165    +0.050, -0.358, -0.432
+G2     -0.018, -0.038, +0.203    +0.274, +0.288, +0.194
+=====  ========================  ========================
+
+With the extracted comparator Vg1 drops by 0.41 mV in both steps between
+the last decision and the DONE1 edge, and on the schematic by 0.02 mV or
+less. After every decision EN_PRA falls and ENPB rises to equalize the
+preamp, and after the last one DONE1 keeps them there, so a differential
+coupling from these two nets to the inputs stays on the floating virtual
+ground. The extraction (Magic, capacitance only, from the comparator
+layout script) gives 0.577 and 0.698 fF from EN_PRA, and 1.039 and 1.283
+fF from ENPB, to INP and INN: with both nets swinging 1.8 V in opposite
+directions, -0.22 fC of differential charge, which is -0.41 mV on about
+0.5 pF of virtual-ground capacitance. This is the part of every residual
+of 3.26 that has the same sign for kicks of both signs.
+
+Scratch layouts of the comparator were extracted with the same Magic
+commands, and the couplings read from the netlists, with the following
+results.
+
+==================================================  ===============  ===============  ============
+Input lanes (metal3, INP left, INN right)           EN_PRA (fF)      ENPB (fF)        Charge (fC)
+==================================================  ===============  ===============  ============
+at 1.975 um, each spanning its own tracks (drawn)   0.577 / 0.698    1.039 / 1.283    -0.22
+at 1.975 um, both spanning every input track        0.652 / 0.696    1.160 / 1.277    -0.13
+at 2.370 um, both spanning every input track        0.839 / 0.902    0.952 / 1.015    0.00
+at 2.500 um, both spanning every input track        0.933 / 1.014    0.903 / 0.962    +0.04
+==================================================  ===============  ===============  ============
+
+Taking either ENPB lane out (scratch) showed that each ENPB lane couples
+about 1 fF to the input lane beside it and 0.13 to 0.18 fF to the other,
+and that INN takes about 0.06 fF more than INP from both; the reason for
+that last difference was not found. With the lanes at 2.37 and 2.5 um,
+``signoff run signoff/comparator.toml`` passed DRC and LVS but
+comparator_offset read -0.184 and -0.239 mV at ff_hot, outside its 0.15 mV
+row, so neither was kept. With equal lanes at 1.975 um it passed
+(-0.059, -0.051 and -0.058 mV). ota1_step with that layout (reltol 1e-4,
+scratch, all five steps) read drops of -0.25, -0.22, -0.22, -0.17 and
+-0.30 mV at DONE1 at tt, against -0.41 mV in G1, with a residual of
+0.395 mV and DONE1 within 96.3 ns; at ff_hot it read drops of -0.33,
+-0.12, -0.23, -0.24 and -0.39 mV, a residual of 0.759 mV, and DONE1
+within 41.8 ns. Its
+third step shows a second cause at ff_hot: after a run of level-2 pulses
+had brought Vg1 from +7.5 to +0.83 mV, the comparator decided the negative
+sign, a finest pulse moved Vg1 to +0.98 mV, and the next decision, of the
+positive sign with its amplitude empty, raised DONE1 there. A decision of
+the wrong sign at +0.8 mV is far outside the comparator's 0.15 mV static
+offset; the preamp had been released about 1.25 ns before the latch
+enable rose, while Vg1 was still rising from +0.45 to +0.83 mV after the
+pulse. Neither fix is in the drawn
+comparator yet: a layout that cancels the enable-line charge and keeps
+comparator_offset within its row, and a decision that waits for Vg1 to
+settle at ff_hot, both need the ota1_step runs at every corner before they
+are kept.

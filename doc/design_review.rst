@@ -84,10 +84,11 @@ review, for the leakage and ss_cold reasons in the design notes (3.4 and
 ==== ========= ============================================ ============================================== ============================================
 Case Severity  Failing case                                 Fix or reason for none                         Covered by
 ==== ========= ============================================ ============================================== ============================================
-T1   serious   Worst-case alignment of a full-scale kick    Step ratios held at 8 to 10 (130, 17, 2.1 and  ``ota1_step`` done_ns at ss_cold; a sweep
-               at ss_cold needs up to 35 comparisons, or    0.25 mV). The comparison loop at ss_cold is    of the kick alignment is not run
-               102 to 140 ns at 3 to 4 ns each, against     not shortened yet, so the case stays open
-               DONE within 100 ns.                          while ota1_done_time misses at ss_cold.
+T1   serious   Worst-case alignment of a full-scale kick    Step ratios held at 8 to 10 (130, 17, 2.1 and  ``ota1_step`` done_ns at ss_cold, and
+               at ss_cold needs up to 35 comparisons, or    0.25 mV). The comparison loop at ss_cold is    ``make kick-sweep`` (design notes 3.27):
+               102 to 140 ns at 3 to 4 ns each, against     not shortened yet, so the case stays open      13 of 30 kicks at ss_cold miss DONE1 and 9
+               DONE within 100 ns.                          while ota1_done_time misses at ss_cold.        of the other 17 take over 110 ns, so
+                                                                                                           ota1_done_time stays pending
 T2   serious   At ff_hot the replica sink sits at its gate  Coarse source and sink charges matched within  ``cm_step`` cm_error_mv at every corner;
                voltage, not at VCM, and the sink-only fine  about 10% at every corner (cell charge runs    rows wake_cm_first and wake_cm_second. The
                pulses pull the common mode down, so the     in the design notes). Biasing the replica at   replica at the operating drain voltage is

@@ -114,32 +114,43 @@ def done_edges_per_integration(record, reset_cycles, cycles, vdd, done="v(done1)
                    for start, stop in zip(times["phase_start"], times["phase_end"])]
 
 
-def step_figures(record, reset_cycles, cycles, vdd):
-    """DONE time and residual of the first integrator over a set of steps."""
+def step_figures(record, reset_cycles, cycles, vdd, per_step=False):
+    """DONE time and residual of the first integrator over a set of steps.
+
+    With per_step, each step's DONE time (the whole phase where DONE1 never
+    came) and signed residual are added as done_ns_N and residual_mv_N.
+    """
     times, edges = done_edges_per_integration(record, reset_cycles, cycles, vdd)
     missed = sum(1 for edge in edges if edge is None)
     if missed == cycles:
         raise RecordError("DONE1 never rose")
 
     phase_edges = rising_edges(record, "v(ph2)", vdd / 2)
-    delays, residuals = [], []
-    for start, stop, edge in zip(times["phase_start"] - 10e-9, times["phase_end"], edges):
+    delays, residuals, steps = [], [], {}
+    for number, (start, stop, edge) in enumerate(
+            zip(times["phase_start"] - 10e-9, times["phase_end"], edges), start=1):
         if edge is None:
+            steps[f"done_ns_{number}"] = float(PERIOD / 2 * 1e9)
             continue
         phase = first_edge_after(phase_edges, start, stop)
         if phase is None:
             raise RecordError("PH2 did not rise in an integration")
         delays.append(edge - phase)
         residuals.append(float(differential(record, "v(xint1.vgp)", "v(xint1.vgn)", [edge])[0]))
+        steps[f"done_ns_{number}"] = delays[-1] * 1e9
+        steps[f"residual_mv_{number}"] = residuals[-1] * 1e3
 
     first = next(edge for edge in edges if edge is not None)
     vg_cm = 0.5 * (sample(record, "v(xint1.vgp)", first) + sample(record, "v(xint1.vgn)", first))
-    return {
+    figures = {
         "done_ns": max(delays) * 1e9 if missed == 0 else float(PERIOD / 2 * 1e9),
         "residual_mv": measure.worst_residual(residuals) * 1e3,
         "missed_done": missed,
         "vg_cm_first_done_v": float(vg_cm[0]),
     }
+    if per_step:
+        figures.update(steps)
+    return figures
 
 
 def offset_figures(record, reset_cycles, cycles, vdd):
@@ -165,6 +176,8 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--window", type=int)
     parser.add_argument("--record", default="record.txt")
+    parser.add_argument("--per-step", action="store_true",
+                        help="step: print each step's DONE time and residual too")
     args = parser.parse_args(argv)
 
     try:
@@ -178,7 +191,7 @@ def main(argv=None):
         if args.kind == "modulator":
             figures = modulator_figures(record, args.reset_cycles, args.cycles, vdd, args.window)
         elif args.kind == "step":
-            figures = step_figures(record, args.reset_cycles, args.cycles, vdd)
+            figures = step_figures(record, args.reset_cycles, args.cycles, vdd, args.per_step)
         else:
             figures = offset_figures(record, args.reset_cycles, args.cycles, vdd)
         figures["cpu_s"] = cpu_seconds(folder / "run.log")

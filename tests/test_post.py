@@ -182,6 +182,20 @@ def test_step_figures_missing_done_reads_as_whole_phase(tmp_path):
     assert figures["done_ns"] >= 110
 
 
+def test_step_figures_per_step_in_order(tmp_path):
+    path = tmp_path / "record.txt"
+    write_slice(path, [95.0, 40.0, 30.0, 20.0, 60.0], [0.2e-3, -0.5e-3, 0.1e-3, 0.0, 0.3e-3], skip=3)
+    figures = post.step_figures(read_wrdata(path), RESET, 5, VDD, per_step=True)
+    assert figures["done_ns_1"] == pytest.approx(95.0, abs=0.3)
+    assert figures["done_ns_2"] == pytest.approx(40.0, abs=0.3)
+    assert figures["done_ns_5"] == pytest.approx(60.0, abs=0.3)
+    assert figures["residual_mv_2"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["residual_mv_5"] == pytest.approx(0.3, abs=0.01)
+    assert figures["done_ns_3"] == pytest.approx(125.0)
+    assert "residual_mv_3" not in figures
+    assert "done_ns_1" not in post.step_figures(read_wrdata(path), RESET, 5, VDD)
+
+
 @pytest.mark.parametrize("trip_point", [4e-3, -6e-3])
 def test_offset_figure_from_slice(tmp_path, trip_point):
     path = tmp_path / "record.txt"

@@ -161,6 +161,15 @@ by more than a tenth of their margin and are not converged (design notes
 3.19). The planted circuit fault (bias replica diode ten times too wide) is
 caught by finest_step_direction.
 
+At ss_cold the sweep of kick sizes of review case T1 (`make kick-sweep`,
+outside CI) left 13 of 30 kicks without DONE1 and 9 of the other 17 above
+110 ns (design notes 3.27). Every ota1_step residual of the extracted
+comparator is negative: when the preamp is equalized for the last time,
+its enable lines put about -0.41 mV on the floating virtual ground at tt,
+from couplings of EN_PRA and ENPB to INN 0.12 and 0.24 fF larger than
+to INP in the drawn comparator (design notes 3.28). A layout that
+cancels it and keeps comparator_offset within its row is not drawn yet.
+
 The preset_high rows start the CMFB sink bias at VDD instead of at ground
 (design notes 3.24). At the crossing corners, outside CI, ota1_step misses
 its residual row at both fast crossings (0.884 and 0.924 mV) and DONE1 at
@@ -216,6 +225,7 @@ Other targets are given in the following table.
 | `make layout` | GDS of the drawn cells from layout/*.tcl, in build/layout (also part of `make netlists`) |
 | `make signoff` | `signoff run signoff/dolstep.toml`, every row at every corner |
 | `make crossings` | each block's shortest bench at the three crossing corners of crossings/, outside CI |
+| `make kick-sweep` | thirty first-OTA kicks of every alignment at ss_cold (review case T1), sweeps/kick_sweep.toml, outside CI |
 | `.ci/run` | installs, tests and runs the sign-off on every configuration |
 
 ## 5. Open items
