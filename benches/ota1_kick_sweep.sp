@@ -7,10 +7,11 @@
 
 * ------------------------------------------------------------------ kick sizes
 * Thirty kicks between 1.2 V (full-scale input against the opposite DAC level)
-* and 0.55 V, seen as the differential input minus the DAC level. 0.65 V at
-* the input moves Vg1 by about one level-3 step, so the thirty kicks place the
-* zero crossing of the coarsest level at every point of that step. kick_set
-* (0 to 5) picks every sixth kick, so each run spans the whole range.
+* and 0.55 V, seen as the differential input minus the DAC level. Vg1 takes
+* about a fifth of a kick (Cs1 against Cs1 + Ci1), so 0.65 V at the input is
+* about one level-0 step (the coarsest, 130 mV at Vg1 by review case T1), and
+* the thirty kicks place the zero crossing of level 0 at every point of that
+* step. kick_set (0 to 5) picks every sixth kick, so each run spans the range.
 .param kick_set = 0
 .param kset = {kick_set}
 .param kick_span = 0.65

@@ -1665,8 +1665,8 @@ up to a factor of two at tt (44.9 to 95.3 ns in A), and a small change
 anywhere in the circuit changes which steps are slow. The 18.5 ns
 difference between the fixtures in 2.6 is of this kind, and so is the
 difference between reltol 1e-4 and 1e-5 at tt (95.3 ns here against
-82.8 ns in the clean-clone run of 3.19): the largest of five steps is not
-converged to a tenth of its margin at either tolerance. ota1_step keeps
+82.8 ns in the clean-clone run of 3.19): the largest of five steps moves
+by more than a tenth of its margin between these two tolerances. ota1_step keeps
 the full slice. A bound on the count over every alignment of a kick is
 what review case T1 asks for (3.27).
 
@@ -1697,9 +1697,11 @@ amplitude steps at ss_cold. benches/ota1_kick_sweep.sp is ota1_step with
 its five steps replaced by kicks of alternating sign whose size, taken as
 the differential input minus the DAC level, runs from 1.2 V (full scale
 against the opposite DAC level) down to 0.55 V in thirty even steps.
-0.65 V at the input moves Vg1 by about one level-3 step, so the thirty
-kicks put the zero crossing of the coarsest level at every point of that
-step. kick_set (0 to 5) takes every sixth kick, so each run spans the whole
+Vg1 takes about a fifth of a kick (Cs1 against Cs1 + Ci1), so 0.65 V at
+the input is about one step of level 0, the coarsest (130 mV at Vg1 in
+review case T1), and the thirty kicks put the zero crossing of level 0 at
+every point of that step; this is an estimate from the capacitor ratio,
+not a measured step. kick_set (0 to 5) takes every sixth kick, so each run spans the whole
 range. ``make kick-sweep`` ran the six sets at ss_cold, schematic with the
 drawn comparator extracted, reltol 1e-5 (the deck of ota1_step), six runs
 at once with up to two scratch runs sharing the machine; each took 4034
@@ -1803,7 +1805,8 @@ and that INN takes about 0.06 fF more than INP from both; the reason for
 that last difference was not found. With the lanes at 2.37 and 2.5 um,
 ``signoff run signoff/comparator.toml`` passed DRC and LVS but
 comparator_offset read -0.184 and -0.239 mV at ff_hot, outside its 0.15 mV
-row, so neither was kept. With equal lanes at 1.975 um it passed
+row, so neither was kept; why the lane position moves the static offset
+at ff_hot was not traced. With equal lanes at 1.975 um it passed
 (-0.059, -0.051 and -0.058 mV). ota1_step with that layout (reltol 1e-4,
 scratch, all five steps) read drops of -0.25, -0.22, -0.22, -0.17 and
 -0.30 mV at DONE1 at tt, against -0.41 mV in G1, with a residual of

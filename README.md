@@ -118,7 +118,8 @@ bypass (design notes 3.19).
 The results are given in the following table, from the clean-clone run
 started at 18:18 on the day of this landing. Its figures agree to the
 printed digits with those of the runs started at 08:08 and 10:31, which
-this table gave before.
+this table gave before, and with those of the clean-clone run started at
+00:01 on the next day, which took 104 minutes.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -165,7 +166,9 @@ At ss_cold the sweep of kick sizes of review case T1 (`make kick-sweep`,
 outside CI) left 13 of 30 kicks without DONE1 and 9 of the other 17 above
 110 ns (design notes 3.27). Every ota1_step residual of the extracted
 comparator is negative: when the preamp is equalized for the last time,
-its enable lines put about -0.41 mV on the floating virtual ground at tt,
+its enable lines put about -0.41 mV on the floating virtual ground at tt
+(scratch ota1_step runs at reltol 1e-4, extracted comparator against its
+schematic),
 from couplings of EN_PRA and ENPB to INN 0.12 and 0.24 fF larger than
 to INP in the drawn comparator (design notes 3.28). A layout that
 cancels it and keeps comparator_offset within its row is not drawn yet.
