@@ -4,7 +4,8 @@
 .param kick_time = {(reset_cycles+3)*period + 20n}
 .include $ROOT/benches/slice_fixture.sp
 * cm_error_mv read 20.2, 13.2 and 15.9 mV at tt at 1e-3, 3e-4 and 1e-4.
-.option reltol=3e-4 bypass=1
+* Device bypass moved it by up to 10 mV at ss_cold and ff_hot, so it is off.
+.option reltol=3e-4
 
 * ------------------------------------------------------------------ input and bits
 vin_p     vin_p 0 {vcm}

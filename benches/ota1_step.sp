@@ -13,7 +13,7 @@ vy        y_source 0 pwl(0 {vdd} 560.0n {vdd} 560.2n {0} 810.0n {0} 810.2n {vdd}
 vyb       yb_source 0 pwl(0 0 560.0n {0} 560.2n {vdd} 810.0n {vdd} 810.2n {0} 1060.0n {0} 1060.2n {0} 1310.0n {0} 1310.2n {0} 1560.0n {0} 1560.2n {vdd})
 
 * nodes the figures need, so that the run keeps no other vectors
-.save v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n)
+.save v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n) v(xint1.xota.cmp_p) v(xint1.xota.cmp_n) v(xint1.xota.en_ltc)
 .tran 0.1n 1760n 0 2n
 .control
 set num_threads=1
@@ -21,8 +21,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-linearize v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n)
-wrdata record.txt v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n)
+linearize v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n) v(xint1.xota.cmp_p) v(xint1.xota.cmp_n) v(xint1.xota.en_ltc)
+wrdata record.txt v(ph2) v(done1) v(xint1.vgp) v(xint1.vgn) v(vo1p) v(vo1n) v(xint1.xota.cmp_p) v(xint1.xota.cmp_n) v(xint1.xota.en_ltc)
 rusage time
 .endc
 .end

@@ -140,6 +140,71 @@ def offset_from_ci_charge(vci_first_done, vci_later_done, integrations=4, ci=CI1
     return (vci_later_done - vci_first_done) * ci / (integrations * cs)
 
 
+# ---------------------------------------------------------------- comparator decisions
+
+def _edges(values, name):
+    data = np.asarray(values, dtype=float).reshape(-1)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{name}: holds a value that is not finite")
+    return data
+
+
+def decision_signs(latch_edges, positive_edges, negative_edges, stop):
+    """Sign of each decision, +1 where cmp_p rose first after its latch edge, -1 for cmp_n.
+
+    An output edge belongs to a decision when it lies before the next latch
+    edge, or before stop for the last decision. A latch edge that no output
+    follows is a garbled record.
+    """
+    latch = _edges(latch_edges, "latch_edges")
+    positive = _edges(positive_edges, "positive_edges")
+    negative = _edges(negative_edges, "negative_edges")
+    if np.any(np.diff(latch) <= 0) or (latch.size and latch[-1] >= stop):
+        raise RecordError("latch edges must increase and lie before the end of the phase")
+
+    bounds = np.append(latch[1:], stop)
+    signs = np.empty(latch.size)
+    for index, (edge, bound) in enumerate(zip(latch, bounds)):
+        rising_p = positive[(positive >= edge) & (positive < bound)]
+        rising_n = negative[(negative >= edge) & (negative < bound)]
+        if not rising_p.size and not rising_n.size:
+            raise RecordError(f"no comparator output rose after the latch edge at {edge * 1e9:.3f} ns")
+        if not rising_n.size:
+            signs[index] = 1.0
+        elif not rising_p.size:
+            signs[index] = -1.0
+        else:
+            signs[index] = 1.0 if rising_p[0] < rising_n[0] else -1.0
+    return signs
+
+
+def wrong_decisions(vg_at_latch, signs):
+    """Mask of decisions whose sign disagrees with Vg1 at the latch edge.
+
+    A decision at a Vg1 of exactly zero counts as right.
+    """
+    vg = _edges(vg_at_latch, "vg_at_latch")
+    signs = _edges(signs, "signs")
+    if vg.size != signs.size:
+        raise RecordError(f"{vg.size} Vg1 values for {signs.size} decisions")
+    if not np.all(np.isin(signs, (-1.0, 1.0))):
+        raise RecordError("signs: every sign must be +1 or -1")
+    return signs * vg < 0
+
+
+def worst_wrong_decision(vg_at_latch, signs):
+    """Largest |Vg1| over the wrong decisions, 0 when every decision is right."""
+    vg = _edges(vg_at_latch, "vg_at_latch")
+    wrong = wrong_decisions(vg, signs)
+    return float(np.max(np.abs(vg[wrong]))) if np.any(wrong) else 0.0
+
+
+def worst_signed(values):
+    """The value of largest magnitude, keeping its sign."""
+    data = _array(values, "values")
+    return float(data[np.argmax(np.abs(data))])
+
+
 # ---------------------------------------------------------------- spectrum
 
 def sndr(signal, sample_rate, tone, band, harmonics_in_noise=True):

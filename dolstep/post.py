@@ -12,8 +12,11 @@ import numpy as np
 from . import measure
 from .records import RecordError, first_edge_after, read_wrdata, rising_edges, sample
 
-PERIOD = 250e-9
-HALF = 125e-9
+PERIOD   = 250e-9
+HALF     = 125e-9
+LATCH    = "v(xint1.xota.en_ltc)"
+POSITIVE = "v(xint1.xota.cmp_p)"
+NEGATIVE = "v(xint1.xota.cmp_n)"
 
 
 # ---------------------------------------------------------------- sampling plan
@@ -114,31 +117,70 @@ def done_edges_per_integration(record, reset_cycles, cycles, vdd, done="v(done1)
                    for start, stop in zip(times["phase_start"], times["phase_end"])]
 
 
+def phase_decisions(latch_edges, positive_edges, negative_edges, phase, stop, done):
+    """Latch edges of one integration from the PH2 rise to DONE1, with their signs.
+
+    Without DONE1 the decisions run to the end of the phase. The output window
+    of the last decision ends at the next latch edge or at the end of the
+    phase, not at DONE1.
+    """
+    inside = latch_edges[(latch_edges >= phase) & (latch_edges < stop)]
+    decisions = inside[inside < done] if done is not None else inside
+    bound = inside[decisions.size] if decisions.size < inside.size else stop
+    signs = measure.decision_signs(decisions, positive_edges, negative_edges, bound)
+    return decisions, signs
+
+
 def step_figures(record, reset_cycles, cycles, vdd, per_step=False):
-    """DONE time and residual of the first integrator over a set of steps.
+    """DONE time, residual and comparator decisions of the first integrator.
 
     With per_step, each step's DONE time (the whole phase where DONE1 never
-    came) and signed residual are added as done_ns_N and residual_mv_N.
+    came), signed residual, count of wrong decisions and signed drop of Vg1
+    from the last decision to DONE1 are added as done_ns_N, residual_mv_N,
+    wrong_decisions_N and done_drop_mv_N.
     """
     times, edges = done_edges_per_integration(record, reset_cycles, cycles, vdd)
     missed = sum(1 for edge in edges if edge is None)
     if missed == cycles:
         raise RecordError("DONE1 never rose")
 
-    phase_edges = rising_edges(record, "v(ph2)", vdd / 2)
-    delays, residuals, steps = [], [], {}
+    threshold = vdd / 2
+    phase_edges = rising_edges(record, "v(ph2)", threshold)
+    latch_edges = rising_edges(record, LATCH, threshold)
+    positive_edges = rising_edges(record, POSITIVE, threshold)
+    negative_edges = rising_edges(record, NEGATIVE, threshold)
+
+    delays, residuals, drops, decided_vg, decided_signs, steps = [], [], [], [], [], {}
     for number, (start, stop, edge) in enumerate(
             zip(times["phase_start"] - 10e-9, times["phase_end"], edges), start=1):
-        if edge is None:
-            steps[f"done_ns_{number}"] = float(PERIOD / 2 * 1e9)
-            continue
         phase = first_edge_after(phase_edges, start, stop)
         if phase is None:
             raise RecordError("PH2 did not rise in an integration")
+
+        # every decision from the PH2 rise on
+        decisions, signs = phase_decisions(latch_edges, positive_edges, negative_edges,
+                                           phase, stop, edge)
+        vg_at_latch = (differential(record, "v(xint1.vgp)", "v(xint1.vgn)", decisions)
+                       if decisions.size else np.empty(0))
+        wrong = measure.wrong_decisions(vg_at_latch, signs)
+        decided_vg.extend(vg_at_latch)
+        decided_signs.extend(signs)
+
+        if edge is None:
+            steps[f"done_ns_{number}"] = float(PERIOD / 2 * 1e9)
+            steps[f"wrong_decisions_{number}"] = int(np.count_nonzero(wrong))
+            continue
+        if not decisions.size:
+            raise RecordError(f"DONE1 of integration {number} follows no latch edge")
+
+        # DONE time, residual and drop
         delays.append(edge - phase)
         residuals.append(float(differential(record, "v(xint1.vgp)", "v(xint1.vgn)", [edge])[0]))
+        drops.append(residuals[-1] - float(vg_at_latch[-1]))
         steps[f"done_ns_{number}"] = delays[-1] * 1e9
         steps[f"residual_mv_{number}"] = residuals[-1] * 1e3
+        steps[f"wrong_decisions_{number}"] = int(np.count_nonzero(wrong))
+        steps[f"done_drop_mv_{number}"] = drops[-1] * 1e3
 
     first = next(edge for edge in edges if edge is not None)
     vg_cm = 0.5 * (sample(record, "v(xint1.vgp)", first) + sample(record, "v(xint1.vgn)", first))
@@ -147,6 +189,8 @@ def step_figures(record, reset_cycles, cycles, vdd, per_step=False):
         "residual_mv": measure.worst_residual(residuals) * 1e3,
         "missed_done": missed,
         "vg_cm_first_done_v": float(vg_cm[0]),
+        "wrong_decision_mv": measure.worst_wrong_decision(decided_vg, decided_signs) * 1e3,
+        "done_drop_mv": measure.worst_signed(drops) * 1e3,
     }
     if per_step:
         figures.update(steps)

@@ -227,3 +227,45 @@ def test_sndr_rejects_bad_input():
         measure.sndr([0.0] * 10, 4e6, 1e3, 31.25e3)
     with pytest.raises(RecordError):
         measure.sndr(np.zeros(1024), 4e6, 40e3, 31.25e3)
+
+
+# ---------------------------------------------------------------- comparator decisions
+
+def test_decision_signs_take_the_first_output_in_each_window():
+    latch = [10e-9, 20e-9, 30e-9]
+    positive = [11e-9, 35e-9]
+    negative = [21e-9, 32e-9]
+    signs = measure.decision_signs(latch, positive, negative, stop=40e-9)
+    assert list(signs) == [1, -1, -1]
+
+
+def test_decision_signs_reject_a_latch_edge_without_output():
+    with pytest.raises(RecordError):
+        measure.decision_signs([10e-9, 20e-9], [11e-9], [], stop=40e-9)
+    # an output after the end of the phase does not belong to the last decision
+    with pytest.raises(RecordError):
+        measure.decision_signs([10e-9, 20e-9], [11e-9, 41e-9], [], stop=40e-9)
+
+
+def test_wrong_decisions_by_sign():
+    vg = [0.83e-3, -0.2e-3, 0.4e-3, -0.5e-3, 0.0]
+    signs = [-1, 1, 1, -1, 1]
+    assert list(measure.wrong_decisions(vg, signs)) == [True, True, False, False, False]
+    assert measure.worst_wrong_decision(vg, signs) == pytest.approx(0.83e-3)
+    assert measure.worst_wrong_decision(vg[::-1], signs[::-1]) == pytest.approx(0.83e-3)
+    assert measure.worst_wrong_decision(vg, [-sign for sign in signs]) == pytest.approx(0.5e-3)
+    assert measure.worst_wrong_decision([], []) == 0.0
+
+
+def test_wrong_decisions_reject_mismatched_input():
+    with pytest.raises(RecordError):
+        measure.wrong_decisions([0.1, 0.2], [1])
+    with pytest.raises(RecordError):
+        measure.wrong_decisions([0.1], [0])
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([-0.41, 0.2], -0.41), ([0.2, -0.41], -0.41), ([0.3, -0.1], 0.3), ([-0.1, 0.3], 0.3),
+])
+def test_worst_signed_keeps_the_sign(values, expected):
+    assert measure.worst_signed(values) == pytest.approx(expected)
