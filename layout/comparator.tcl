@@ -17,7 +17,7 @@ set gap_well    1.00
 set lane_w      0.33
 set x_vss       8.60
 set x_vdd       9.60
-set x_lane_pr   6.00
+set x_lane_pr   7.60
 
 proc grid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
 
@@ -43,18 +43,15 @@ proc via2 {x y} {
 # above, nearest first, and the lower band the gates of the row below,
 # nearest the row first. Each member of a pair is flanked by the same nets
 # as its twin, and NET~x is an extra supply track kept for that purpose.
-# A gap leaves one track empty between twins whose tracks overlap. Which
-# twin takes the nearer track in a channel moves the extracted offset by up
-# to 0.3 mV at ff_hot, so the order below was set by trial.
 set channels {
     ch0 {}                                  {VB EN_PRA}
     ch1 {VDD ENPB CS PRP PRN CS~a}          {INP INN}
-    ch2 {CS PRP PRN CS~a}                   {INN INP}
-    ch3 {CS PRN gap PRP CS~a}               {ENPB PRP gap PRN ENPB~a}
+    ch2 {CS PRN PRP CS~a}                   {INN INP}
+    ch3 {CS PRP PRN CS~a}                   {ENPB PRP PRN ENPB~a}
     ch4 {VSS~a PRP PRN VSS}                 {EN_LTC PRP PRN EN_LTC~a}
-    ch5 {VSS XP XN VSS~a LTAIL}             {EN_PRA LN gap LP EN_PRA~a}
+    ch5 {VSS XP XN VSS~a LTAIL}             {EN_PRA LN LP EN_PRA~a}
     ch6 {VSS OUTP OUTN VSS~a LP LN VSS~b XN XP VSS~c ENPB}
-        {EN_LTC LP gap LN EN_LTC~a}
+        {EN_LTC LP LN EN_LTC~a}
     ch7 {VDD XP XN VDD~a LP LN VDD~b OUTP OUTN VDD~c} {}
 }
 set wells {ch3 ch6}
@@ -124,10 +121,10 @@ set lanes [list \
     ENPB   -4.345  ch1 ch6 \
     ENPB    4.345  ch1 ch6 \
     EN_LTC  0.000  ch4 ch6 \
-    XP     -1.280  ch5 ch7 \
-    XN      1.280  ch5 ch7 \
-    LP     -2.450  ch5 ch7 \
-    LN      2.450  ch5 ch7 \
+    XP     -1.900  ch5 ch7 \
+    XN      1.900  ch5 ch7 \
+    LP     -2.600  ch5 ch7 \
+    LN      2.600  ch5 ch7 \
     OUTP   -3.600  ch6 ch7 \
     OUTN    3.600  ch6 ch7 ]
 
@@ -187,7 +184,7 @@ foreach item $order {
         lassign [band_tracks $item] upper lower
         if {$item ne "ch0"} {set y [expr {$y - $gap_row}]}
         foreach net $upper {
-            if {$net ne "gap"} {set track($item,u,$net) $y}
+            set track($item,u,$net) $y
             set y [expr {$y - $pitch_track}]
         }
         if {[llength $upper]} {set y [expr {$y + $pitch_track}]}
@@ -199,7 +196,7 @@ foreach item $order {
         }
         set lowest_first [lreverse $lower]
         foreach net $lowest_first {
-            if {$net ne "gap"} {set track($item,l,$net) $y}
+            set track($item,l,$net) $y
             set y [expr {$y - $pitch_track}]
         }
         if {[llength $lower]} {
@@ -345,15 +342,15 @@ foreach x $shields {
 }
 
 # ---------------------------------------------------------------- supplies
-# Power tracks run out to the tap strips. The preamp drain tracks end at
-# their own lanes, so each is the mirror image of its twin, and every track
-# without a twin reaches both lanes. The two input tracks of a channel
-# span the same width.
+# Power tracks run out to the tap strips, and the preamp drain tracks span
+# the whole width on both sides to keep their loads equal. The two input
+# tracks of a channel span the same width.
 foreach key [array names track] {
     lassign [split $key ,] ch band net
     switch -- [lindex [split $net ~] 0] {
         VDD     {add_point $ch $band $net -$x_vdd; add_point $ch $band $net $x_vdd}
         VSS     {add_point $ch $band $net -$x_vss; add_point $ch $band $net $x_vss}
+        PRP - PRN {add_point $ch $band $net -$x_lane_pr; add_point $ch $band $net $x_lane_pr}
     }
     if {[lsearch $pairs [lindex [split $net ~] 0]] < 0 && $net ni {VB INP INN}} {
         add_point $ch $band $net -$x_lane_pr

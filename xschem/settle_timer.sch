@@ -54,7 +54,7 @@ N 220 80 220 130 {lab=ramp}
 N 220 190 220 260 {lab=VSS}
 N 220 160 240 160 {lab=VSS}
 N 240 160 240 260 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 110 0 0 {name=CRMP model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 110 0 0 {name=CRMP model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 T {ramp cap, sets the hold-off,} 360 150 0 0 0.2 0.2 {}
 T {large against its wiring} 360 170 0 0 0.2 0.2 {}
 N 220 80 340 80 {lab=ramp}
