@@ -2,7 +2,9 @@
 .param en_time = 10n
 .param reset_cycles = 2
 .include $ROOT/benches/slice_fixture.sp
-.option reltol=1e-4
+* The figures of the staircase moved by more than a tenth of their margins
+* between 1e-4 and 1e-5 at ff_hot, so the tighter tolerance stays.
+.option reltol=1e-5
 
 * ------------------------------------------------------------------ input and bits
 vin_p     vin_p 0 pwl(0 {vcm} 440.0n {vcm} 440.2n {vcm+0.3} 690.0n {vcm+0.3} 690.2n {vcm-0.3} 940.0n {vcm-0.3} 940.2n {vcm+0.1} 1190.0n {vcm+0.1} 1190.2n {vcm+0.25} 1440.0n {vcm+0.25} 1440.2n {vcm-0.29})

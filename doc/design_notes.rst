@@ -1825,3 +1825,174 @@ comparator yet: a layout that cancels the enable-line charge and keeps
 comparator_offset within its row, and a decision that waits for Vg1 to
 settle at ff_hot, both need the ota1_step runs at every corner before they
 are kept.
+
+3.29 Enable lines shielded from the comparator inputs
+-----------------------------------------------------
+
+The enable-line charge of 3.28 came from three parts of the drawing. The
+ENPB metal3 lanes ran 0.46 um from the input lanes, the INN lane was 1.4 um
+longer than the INP lane (the two channels order their input tracks in
+opposite ways), and the INP and INN metal2 tracks spanned different widths,
+so the lanes that cross them crossed unequal lengths. The second input row,
+whose outer fingers are INN, was also left without a shield.
+
+The drawing now moves the ENPB lanes to x = +-4.345 um, outside the input
+devices and their tracks, and the EN_PRA lanes to +-3.555 um, over the
+dummy fingers. Four metal3 lanes tied to VDD at +-1.185 and +-2.765 um flank
+each input lane and run from the ch1 VDD track down past the second input
+row. Both input lanes span every input track, so they are equal and
+mirrored, and both input tracks of a channel span the same width. The cell
+keeps its size (20.40 x 73.54 um). The couplings extracted by
+``signoff run signoff/comparator.toml`` (capacitance only) are given in the
+following table.
+
+==========  ==========================  ==========================
+Net         Before, INP / INN (fF)      Shielded, INP / INN (fF)
+==========  ==========================  ==========================
+EN_PRA      0.577 / 0.698               0.0212 / 0.0230
+ENPB        1.039 / 1.283               0.0069 / 0.0067
+EN_LTC      0 / 0                       0 / 0
+PRP         0.075 / 1.340               0.072 / 1.336
+PRN         1.382 / 0.136               1.378 / 0.132
+Total       8.235 / 8.628               9.505 / 9.626
+==========  ==========================  ==========================
+
+The differential charge of the two enable lines, 1.8 V times the difference
+of their unequal couplings, fell from -0.221 fC to +0.0036 fC. The same run
+passed DRC and LVS, caught the planted via fault, and read comparator_offset
+at -0.092, -0.076 and -0.090 mV at tt, ss_cold and ff_hot (-0.050, -0.047
+and -0.057 mV before), within the 0.15 mV row. The offset moved by about
+0.035 mV, and the cause was not traced. A reason for the offset of the
+lanes at 2.37 and 2.5 um in 3.28 is likely, though not shown by a run: at
+x = +-2.37 um both input lanes lay over the PRN drain strips of the first
+input row, which loads one preamp output more than the other.
+
+A second drawing shortened the preamp output tracks (they spanned the whole
+cell), moved their lanes in from +-7.6 to +-6.0 um and put empty tracks
+between PRP and PRN, LP and LN. It cut PRP from 32.4 to 21.9 fF and PRP to
+PRN from 8.93 to 2.02 fF, but its offset at ff_hot read +0.219, -0.148 and
++0.119 mV in three orderings of the same tracks whose totals agreed within
+0.01 fF, so its margin rests on track order. It is not kept (3.30 gives its
+whole-OTA figures).
+
+3.30 Decisions of the wrong sign, and the settle timer
+------------------------------------------------------
+
+ota1_step now saves the first comparator's outputs and latch enable, and
+its post prints wrong_decision_mv, the largest magnitude of Vg1 at a latch enable whose
+decision has the wrong sign, and done_drop_mv, the largest move of Vg1 from
+the last latch enable of a step to its DONE1 edge. Scratch runs that also
+saved EN_PRA and the driver's one-shot outputs were read with a scratch
+script, and showed decisions of the wrong sign at every corner. At ff_hot
+the preamp was released 0.73 ns before the latch fired, while Vg1 came back
+by about 0.6 mV over 0.5 ns from the dip of the last pulse, and the
+comparator decided the sign of the dip. At tt it decided the sign of the
+previous step after large steps (a P decision at -50.8 mV, after a level-0
+pulse had taken Vg1 from +96 to -63 mV). The schematic comparator, run on
+the first two steps at tt, made one wrong decision, at 0.087 mV, and its
+comparisons took 1.97 ns against 2.54 ns extracted (latch decision 0.30
+against 0.53 ns, latch reset to preamp release 0.80 against 1.10 ns). The
+extracted preamp outputs carry 32 fF of wiring each, 8.9 fF of it between
+PRP and PRN, so the drawn preamp follows Vg1 more slowly.
+
+The release-to-latch time is set by logic delays, which are three times as
+long at ss_cold as at ff_hot, while the driver's pulse and the preamp follow
+the bias currents. A new leaf cell, settle_timer, holds the latch after each
+preamp release for a time set by a ramp: a PMOS (4/0.5) on VB_PRE, through
+an RC filter, charges a MIM capacitor that an NMOS on the inverted EN_PRA
+holds at VSS, and one inverter squares it into HOLD. ota_control4 now
+raises EN_LTC only with HOLD low, besides EN_PRA, its latch delay and the
+ready line. The ramp capacitor was sized so that at ss_cold the ready line
+still sets the comparison time. On its own, from EN_PRA rise to EN_LTC rise,
+the timer read 1.44, 1.14 and 1.04 ns at ss_cold, tt and ff_hot with a
+2.8 um capacitor (ratio 1.38, against 2.1 for the logic line), and a
+version with a current-starved switch in series, as in the driver's
+one-shot, read 2.64, 1.65 and 1.19 ns (ratio 2.2), so the series switch was
+left out.
+
+The whole-OTA figures of each version are given in the following table
+(``signoff sim`` of scratch copies at reltol 1e-4, five steps, three to
+eight runs sharing the machine). A is the previous drawing without the
+timer, B the shielded drawing without it, C the shielded drawing with a
+2.8 um ramp capacitor, D the drawing with shorter preamp tracks of 3.29
+with the same timer, and E the shielded drawing with a 2.1 um capacitor,
+which is kept. Each cell gives done_ns, residual_mv, wrong_decision_mv and
+done_drop_mv.
+
+=======  =================================  =================================  =================================
+Version  tt                                 ss_cold                            ff_hot
+=======  =================================  =================================  =================================
+A        95.3 / 0.380 / 50.83 / -0.400      117.8 / 0.283 / 2.361 / -0.385     41.7 / 0.682 / 0.873 / -0.586
+B        69.8 / 0.246 / 3.872 / +0.042      125 (2) / 0.037 / 5.840 / +0.045   48.2 / 0.509 / 0.634 / +0.146
+C        90.3 / 0.229 / 2.929 / +0.031      120.4 / 0.124 / 1.543 / +0.029     52.3 / 0.382 / 0.209 / +0.205
+D        71.4 / 0.418 / 0.650 / +0.034      109.2 / 0.120 / 2.252 / +0.043     58.0 / 0.512 / 0.630 / -0.118
+E        72.6 / 0.234 / 3.941 / -0.038      122.9 / 0.110 / 2.276 / +0.041     59.5 / 0.297 / 0.331 / +0.130
+=======  =================================  =================================  =================================
+
+
+(2) two of the five steps ended without DONE1.
+
+The medians of the release-to-latch time and of the comparison period are
+given in the following table, in ns.
+
+=======  ============  ============  ============
+Version  tt            ss_cold       ff_hot
+=======  ============  ============  ============
+A        0.91 / 2.54   1.51 / 3.99   0.73 / 2.04
+B        0.90 / 2.54   1.47 / 3.95   0.71 / 2.04
+C        1.27 / 2.87   1.70 / 4.11   1.14 / 2.42
+E        1.02 / 2.63   1.43 / 3.86   0.92 / 2.24
+=======  ============  ============  ============
+
+The 2.8 um capacitor lengthened the ss_cold comparison by 0.16 ns, so it
+was cut to 2.1 um, with which ss_cold keeps its comparison time (the and4b
+that now makes EN_LTC is faster than the and3 it replaced). With E every
+wrong decision at ff_hot is the last decision of its step, at 0.08 to
+0.33 mV with Vg1 settled, against up to 0.87 mV in A. At tt and ss_cold
+wrong decisions of 1.5 to 3.9 mV after large steps remain in every
+version, and the sizes move from version to version without a trend. The
+rows ota1_wrong_decision (0.1 mV) and ota1_done_drop (0.05 mV) are missed
+at every corner and at ff_hot respectively, after the four versions above,
+and are listed in signoff/pending. Each version moved the DONE1 time of
+single steps by whole comparisons, as in 3.26.
+
+The drop at ff_hot was tried against the preamp pair's gate-drain charge on
+the schematic comparator at ff_hot (scratch copies with capacitors added in
+its netlist). With the extracted PRN-INP and PRP-INN wiring (1.38 and
+1.34 fF) added, done_drop_mv read -0.120 and wrong_decision_mv 0.881 mV.
+With cross-coupled neutralizing capacitors of 2.05 fF (PRP-INP and PRN-INN)
+added as well, they read -0.152 and 1.016 mV, so neutralizing the pair does
+not remove the drop, whose source at ff_hot was not found. A cascode on the
+pair was not tried. The design review (case V2) gives a fix that keeps the
+preamp equalized until a timer started at the end of the driver pulse
+expires, which changes the phases of the comparison and is not built.
+
+3.31 First-integrator step at 1e-4 and 1e-5 with the settle timer
+-----------------------------------------------------------------
+
+ota1_step was run with the kept circuit (E of 3.30) at reltol 1e-4 and
+1e-5 at each corner (``signoff sim`` of scratch copies, the drawn
+comparator extracted, six to eight runs sharing the machine). The figures
+are given in the following table.
+
+=========  ======  =======  ===========  ======  =================  ============  ============
+Corner     reltol  done_ns  residual_mv  Missed  wrong_decision_mv  done_drop_mv  Analysis (s)
+=========  ======  =======  ===========  ======  =================  ============  ============
+tt         1e-4    72.6     0.234        0       3.941              -0.038        774
+tt         1e-5    79.9     0.512        0       4.764              -0.207        1822
+ss_cold    1e-4    122.9    0.110        0       2.276              +0.041        1000
+ss_cold    1e-5    125      0.093        1       1.544              +0.041        2420
+ff_hot     1e-4    59.5     0.297        0       0.331              +0.130        622
+ff_hot     1e-5    49.8     0.534        0       0.431              -0.185        1278
+=========  ======  =======  ===========  ======  =================  ============  ============
+
+Only ss_cold agrees on the residual within a tenth of its margin. At tt
+and ff_hot the residual moved by 0.28 and 0.24 mV, done_drop_mv by 0.17
+and 0.32 mV, and at ss_cold one step more ended without DONE1 at 1e-5. The
+comparator still decides the wrong sign by tenths of a millivolt to a few
+millivolts (3.30), so the last decisions of a staircase, and with them the
+residual, change with the solver's time steps, as in 3.23. The deck
+therefore stays at 1e-5, the tightest tolerance run, and the run time keeps
+its largest single cost (ci_time in signoff/pending). done_ns meets its
+row at tt and ff_hot at both tolerances, and ota1_residual is met at every
+corner at both, with less than 0.1 mV of margin at tt and ff_hot at 1e-5.

@@ -141,3 +141,72 @@ U4   low       The charge bench holds the outputs at VCM    Not run. The crossin
                the next stage's load, and the ff crossing   crossing runs.
                at 1.62 V is not run.
 ==== ========= ============================================ ============================================== ============================================
+
+5. Review of the quiet comparator and the latch hold-off
+========================================================
+
+The drawn comparator was redrawn with shields beside its input lanes, and a
+settle timer (a ramp on the preamp tail bias) was added to the first OTA,
+which now fires its latch only when both the ready line and the timer allow
+it (design notes 3.29 and 3.30). The cases that led to the change came from
+whole-OTA and clean-clone runs, and are given in the following table.
+
+==== ========= ============================================ ============================================== ============================================
+Case Severity  Failing case                                 Fix or reason for none                         Covered by
+==== ========= ============================================ ============================================== ============================================
+Q1   serious   The drawn enable lines put -0.22 fC on the   Fixed for the enable lines. VDD shields,       ``comparator_offset`` in
+               floating virtual ground at every DONE1,      moved enable lanes, equal input lanes and      signoff/comparator.toml at every corner;
+               -0.41 mV against a 0.16 to 0.3 mV finest     tracks: +0.0036 fC (design notes 3.29). The    row ota1_done_drop, missed and listed
+               step.                                        drop at DONE1 no longer has one sign, but
+                                                            still reads up to 0.21 mV at 1e-5 (3.31).
+Q2   serious   At ff_hot the latch fires 0.73 ns after the  Partly fixed. The settle timer holds the latch row ota1_wrong_decision, missed at every
+               preamp release while Vg1 recovers from a     about 0.9 ns at ff_hot, and the worst wrong    corner and listed
+               pulse, and decides the wrong sign at up to   decision there fell to 0.33 to 0.43 mV. At tt
+               0.87 mV; at tt decisions of the wrong sign   and ss_cold wrong decisions of 1.5 to 4.8 mV
+               follow large steps.                          remain (design notes 3.30, 3.31).
+Q3   serious   CI past its landing limit (104 to 119        ``.ci/run`` keeps 8 simulations at once (the   clean-clone ``.ci/run`` time in the README;
+               minutes) through 14 simulations on 8 cores   drawn cells first, then the whole core).       ci_time stays listed against the
+               and the 1e-5 deck of ota1_step.              ota1_step stays at 1e-5, because its figures   30 minutes that the specification aims at
+                                                            are not converged at 1e-4 (design notes 3.31).
+Q4   medium    cm_step met on figures that moved by up to   Device bypass removed from the deck, 3e-4      row cm_stability at every corner
+               10 mV with device bypass, which is not       kept (design notes 3.32).
+               converged.
+Q5   serious   DONE1 came at 105 ns at tt and at 118 and    Not fixed. The row stays listed after its      ota1_done_time, listed in signoff/pending
+               123 ns at points beyond ss_cold in 16-cycle  three recorded attempts (design notes 3.13,
+               modulator runs, so the first OTA is short    3.25, 3.27).
+               of 110 ns beyond ss_cold.
+==== ========= ============================================ ============================================== ============================================
+
+The changed description (the shielded drawing with its couplings and
+offsets, the settle timer with its sizes and hold-off figures, and the
+controller's new latch enable) was then reviewed against the specification
+alone, by reading and hand calculation with no simulation. The review gave
+the following cases. It worked through the ramp source's headroom at 1.62 V
+and -40 C and at 1.98 V and 125 C, the ramp reset against the shortest
+EN_PRA low time, glitches of HOLD at both EN_PRA edges, reset, DONE1, the
+phase end, power-down and wake-up, the kickback into VB_PRE, and the
+shields' new input capacitance and load balance, and found them to hold.
+
+==== ========= ============================================ ============================================== ============================================
+Case Severity  Failing case                                 Fix or reason for none                         Covered by
+==== ========= ============================================ ============================================== ============================================
+V1   serious   A full-scale step needs at least 28          Not fixed; the count is set by the step        ota1_done_time at ss_cold, listed
+               comparisons, 112 ns or more at 4.0 ns each   ratios and the ss_cold comparison time, which
+               at ss_cold, before any wrong decision adds   the timer must not lengthen. Same cause as
+               ten more.                                    case T1 and Q5.
+V2   serious   A single-pole preamp that saw a dip keeps a  Not fixed. The reviewed fix keeps the preamp   row ota1_wrong_decision at ff_hot, listed
+               term that decays as e^(-t/tau), so the       equalized until a timer started at the end of
+               wrong-sign band only falls as                the driver pulse expires, and lets the logic
+               1/(e^(t/tau) - 1): 0.63 mV at 0.91 ns and    line time the latch. It changes the phases of
+               0.44 mV at 1.14 ns. About 1.8 ns is needed   the comparison and needs its own review and
+               at ff_hot, which a ramp with a 1.5 ratio     runs.
+               cannot give without 2.7 ns at ss_cold.
+V3   medium    The ramp node carries about 10 fF besides    Checked at the nominal corners in the whole    ota1_step at ss_cold (comparison period in
+               the 2.1 um MIM, so the hold-off at ss_cold   OTA: the ss_cold comparison took 3.86 ns       design notes 3.30); a mismatch run of the
+               may reach the logic line (1.51 ns) and a     against 3.95 to 3.99 ns before (design notes   timer is not run
+               mismatch draw can pass it.                   3.30). No mismatch run of the timer was made.
+V4   medium    The ramp source draws about 30 uA on average Not fixed. The power row keeps its margin      row power at tt
+               into its reset device, 52 to 56 uW that the  (0.8 mW against about 0.4 mW); a series switch
+               power budget does not carry.                 would bring back the ss_cold headroom loss of
+                                                            the driver's one-shot.
+==== ========= ============================================ ============================================== ============================================
