@@ -1996,3 +1996,61 @@ therefore stays at 1e-5, the tightest tolerance run, and the run time keeps
 its largest single cost (ci_time in signoff/pending). done_ns meets its
 row at tt and ff_hot at both tolerances, and ota1_residual is met at every
 corner at both, with less than 0.1 mV of margin at tt and ff_hot at 1e-5.
+
+3.32 Common-mode step without device bypass
+-------------------------------------------
+
+cm_step now runs at 3e-4 without device bypass, which moved its figures by
+up to 10 mV (3.19). It was run at 3e-4 and 1e-4 at each corner with the
+settle timer and the shielded comparator (``signoff sim`` of scratch
+copies, the drawn comparator extracted, five to eight runs sharing the
+machine), with the figures of the following table.
+
+=========  ======  ==========  ===========  ============
+Corner     reltol  cm_kick_mv  cm_error_mv  Analysis (s)
+=========  ======  ==========  ===========  ============
+tt         3e-4    283.4       9.60         829
+tt         1e-4    283.4       11.47        1809
+ss_cold    3e-4    255.6       23.93        1048
+ss_cold    1e-4    255.4       26.01        1189
+ff_hot     3e-4    313.3       16.29        727
+ff_hot     1e-4    313.4       29.06        1189
+=========  ======  ==========  ===========  ============
+
+cm_stability (50 mV) is met at both tolerances at every corner. At tt and
+ss_cold the figure moved by less than a tenth of its margin, and at ff_hot
+by 12.8 mV, so it is not converged there. The output common mode eight
+cycles after the kick follows the source and sink charge of every pulse of
+the staircases in between, and the staircases change with the first
+comparator's wrong decisions (3.30), as the residual does. The item is
+listed in signoff/pending (cm_step_convergence). No run at 3e-5 was made.
+
+3.33 First integrator at the crossings with the settle timer
+------------------------------------------------------------
+
+ota1_step was run once at each crossing corner of crossings/crossings.toml
+with the kept circuit (``signoff sim``, the drawn comparator extracted, at
+1e-4 in scratch copies and at the deck's own 1e-5, five to eight runs
+sharing the machine). The figures are given in the following table as
+done_ns, residual_mv, wrong_decision_mv and done_drop_mv.
+
+=========================  ======  ===================================  ============
+Crossing                   reltol  Figures                              Analysis (s)
+=========================  ======  ===================================  ============
+ff, 1.62 V, 125 C, low     1e-4    58.6 / 0.749 / 6.476 / -0.184        473
+ff, 1.62 V, 125 C, low     1e-5    50.4 / 0.819 / 5.000 / -0.213        1218
+ss, 1.62 V, -40 C, low     1e-4    125 (1) / 0.074 / 4.517 / -0.101     902
+ss, 1.62 V, -40 C, low     1e-5    118.8 / 0.185 / 4.722 / +0.070       2103
+ff, 1.98 V, 125 C, high    1e-4    62.5 / 0.219 / 0.191 / +0.119        545
+ff, 1.98 V, 125 C, high    1e-5    70.0 / 0.424 / 0.282 / +0.154        1525
+=========================  ======  ===================================  ============
+
+(1) one step ended without DONE1.
+
+The residual misses its row at ff and 1.62 V at both tolerances, as it did
+before the change at both fast crossings (0.884 and 0.924 mV in 3.22), and
+DONE1 misses 110 ns at the slow crossing. Wrong decisions of several
+millivolts appear at the fast crossing at low supply, where the logic is
+slower than at ff_hot while the pulses are not. The misses are listed in
+signoff/pending (corner_crossings). The other blocks' crossings of 3.22
+were not rerun with the new comparator drawing and the settle timer.

@@ -8,7 +8,6 @@ module ota_control4 (
     input  PHI,
     input  CMP_P,
     input  CMP_N,
-    input  HOLD,
     output EN_PRA,
     output EN_LTC,
     output AMP_P0,
@@ -57,13 +56,10 @@ module ota_control4 (
     sky130_fd_sc_hd__and4b_2 u_en_pra (.A_N(DONE), .B(PHI), .C(dec_b), .D(VDD), .X(EN_PRA),
         .VPWR(VDD), .VGND(VSS), .VPB(VDD), .VNB(VSS));
 
-    // HOLD comes from the settle timer, whose ramp follows the bias current and
-    // not the logic's corner, so at the fast corners the latch also waits for
-    // the preamp to follow Vg after a pulse.
     sky130_fd_sc_hd__dlygate4sd1_1 u_latch_delay (.A(EN_PRA), .X(latch_delay),
         .VPWR(VDD), .VGND(VSS), .VPB(VDD), .VNB(VSS));
-    sky130_fd_sc_hd__and4b_2 u_en_ltc (.A_N(HOLD), .B(EN_PRA), .C(latch_delay), .D(ready3),
-        .X(EN_LTC), .VPWR(VDD), .VGND(VSS), .VPB(VDD), .VNB(VSS));
+    sky130_fd_sc_hd__and3_1 u_en_ltc (.A(EN_PRA), .B(latch_delay), .C(ready3), .X(EN_LTC),
+        .VPWR(VDD), .VGND(VSS), .VPB(VDD), .VNB(VSS));
 
     // ------------------------------------------------------------------------
     //  Amplitude registers

@@ -6,11 +6,8 @@
 * comparator on the virtual ground
 xcmp   VDD VSS VGP VGN EN_PRA EN_LTC VB_PRE CMP_P CMP_N comparator
 
-* latch hold-off after each preamp release
-xhold  VDD VSS VB_PRE EN_PRA HOLD settle_timer
-
 * asynchronous control
-xctl   VDD VSS PHI CMP_P CMP_N HOLD EN_PRA EN_LTC
+xctl   VDD VSS PHI CMP_P CMP_N EN_PRA EN_LTC
 +      AMP_P0 AMP_P1 AMP_P2 AMP_P3 AMP_N0 AMP_N1 AMP_N2 AMP_N3 DONE ota_control4
 
 * pulse driver

@@ -169,7 +169,6 @@ module ctrl_logic_tb;
     logic   phi = 1'b0;
 
     wire       cmp_p4, cmp_n4, en_pra4, en_ltc4, done4;
-    logic      hold4 = 1'b1;
     wire [3:0] amp_p4, amp_n4;
     wire       cmp_p2, cmp_n2, en_pra2, en_ltc2, done2;
     wire [1:0] amp_p2, amp_n2;
@@ -181,7 +180,7 @@ module ctrl_logic_tb;
 
     // devices under test
     ota_control4 dut4 (
-        .VDD(VDD), .VSS(VSS), .PHI(phi), .CMP_P(cmp_p4), .CMP_N(cmp_n4), .HOLD(hold4),
+        .VDD(VDD), .VSS(VSS), .PHI(phi), .CMP_P(cmp_p4), .CMP_N(cmp_n4),
         .EN_PRA(en_pra4), .EN_LTC(en_ltc4),
         .AMP_P0(amp_p4[0]), .AMP_P1(amp_p4[1]), .AMP_P2(amp_p4[2]), .AMP_P3(amp_p4[3]),
         .AMP_N0(amp_n4[0]), .AMP_N1(amp_n4[1]), .AMP_N2(amp_n4[2]), .AMP_N3(amp_n4[3]),
@@ -211,22 +210,6 @@ module ctrl_logic_tb;
         $display("FAIL %0t: %s", $time, message);
     endtask
 
-    // settle timer: HOLD rises with EN_PRA low and falls HOLD_TIME after
-    // EN_PRA rises
-    localparam real HOLD_TIME = 1.2;
-
-    always @(posedge en_pra4) begin : hold_timer
-        #(HOLD_TIME);
-        hold4 = 1'b0;
-    end
-
-    always @(en_pra4) begin
-        if (en_pra4 !== 1'b1) begin
-            disable hold_timer;
-            hold4 = 1'b1;
-        end
-    end
-
     // ------------------------------------------------------------------------
     //  Continuous checks
     // ------------------------------------------------------------------------
@@ -242,7 +225,6 @@ module ctrl_logic_tb;
                 if (en_pra4 === 1'b1 && (done4 === 1'b1 || phi === 1'b0)) fail("ctrl4 EN_PRA high with DONE or PHI low");
                 if (en_pra2 === 1'b1 && (done2 === 1'b1 || phi === 1'b0)) fail("ctrl2 EN_PRA high with DONE or PHI low");
                 if (en_ltc4 === 1'b1 && en_pra4 !== 1'b1) fail("ctrl4 EN_LTC high without EN_PRA");
-                if (en_ltc4 === 1'b1 && hold4 !== 1'b0) fail("ctrl4 EN_LTC high during HOLD");
                 if (en_ltc2 === 1'b1 && en_pra2 !== 1'b1) fail("ctrl2 EN_LTC high without EN_PRA");
             end
             #0.1;

@@ -241,6 +241,7 @@ Other targets are given in the following table.
 | `make signoff` | `signoff run signoff/dolstep.toml`, every row at every corner |
 | `make crossings` | each block's shortest bench at the three crossing corners of crossings/, outside CI |
 | `make kick-sweep` | thirty first-OTA kicks of every alignment at ss_cold (review case T1), sweeps/kick_sweep.toml, outside CI |
+| `python3 tools/run_times.py build/signoff/dolstep` | run-time table of a sign-off run, from its run folders |
 | `.ci/run` | installs, tests and runs the sign-off on every configuration |
 
 ## 5. Open items
