@@ -1836,13 +1836,14 @@ opposite ways), and the INP and INN metal2 tracks spanned different widths,
 so the lanes that cross them crossed unequal lengths. The second input row,
 whose outer fingers are INN, was also left without a shield.
 
-The drawing now moves the ENPB lanes to x = +-4.345 um, outside the input
-devices and their tracks, and the EN_PRA lanes to +-3.555 um, over the
+A shielded drawing moves the ENPB lanes to x = +-4.345 um, outside the
+input devices and their tracks, and the EN_PRA lanes to +-3.555 um, over the
 dummy fingers. Four metal3 lanes tied to VDD at +-1.185 and +-2.765 um flank
 each input lane and run from the ch1 VDD track down past the second input
 row. Both input lanes span every input track, so they are equal and
 mirrored, and both input tracks of a channel span the same width. The cell
-keeps its size (20.40 x 73.54 um). The couplings extracted by
+keeps its size (20.40 x 73.54 um). The drawing is not kept in this landing
+(3.34). The couplings extracted by
 ``signoff run signoff/comparator.toml`` (capacitance only) are given in the
 following table.
 
@@ -1897,12 +1898,12 @@ PRP and PRN, so the drawn preamp follows Vg1 more slowly.
 
 The release-to-latch time is set by logic delays, which are three times as
 long at ss_cold as at ff_hot, while the driver's pulse and the preamp follow
-the bias currents. A new leaf cell, settle_timer, holds the latch after each
+the bias currents. A new leaf cell, settle_timer, held the latch after each
 preamp release for a time set by a ramp: a PMOS (4/0.5) on VB_PRE, through
 an RC filter, charges a MIM capacitor that an NMOS on the inverted EN_PRA
-holds at VSS, and one inverter squares it into HOLD. ota_control4 now
-raises EN_LTC only with HOLD low, besides EN_PRA, its latch delay and the
-ready line. The ramp capacitor was sized so that at ss_cold the ready line
+holds at VSS, and one inverter squares it into HOLD. With the timer,
+ota_control4 raised EN_LTC only with HOLD low, besides EN_PRA, its latch
+delay and the ready line. The ramp capacitor was sized so that at ss_cold the ready line
 still sets the comparison time. On its own, from EN_PRA rise to EN_LTC rise,
 the timer read 1.44, 1.14 and 1.04 ns at ss_cold, tt and ff_hot with a
 2.8 um capacitor (ratio 1.38, against 2.1 for the logic line), and a
@@ -1916,7 +1917,7 @@ eight runs sharing the machine). A is the previous drawing without the
 timer, B the shielded drawing without it, C the shielded drawing with a
 2.8 um ramp capacitor, D the drawing with shorter preamp tracks of 3.29
 with the same timer, and E the shielded drawing with a 2.1 um capacitor,
-which is kept. Each cell gives done_ns, residual_mv, wrong_decision_mv and
+the last version tried (none is kept, 3.34). Each cell gives done_ns, residual_mv, wrong_decision_mv and
 done_drop_mv.
 
 =======  =================================  =================================  =================================
@@ -1970,7 +1971,7 @@ expires, which changes the phases of the comparison and is not built.
 3.31 First-integrator step at 1e-4 and 1e-5 with the settle timer
 -----------------------------------------------------------------
 
-ota1_step was run with the kept circuit (E of 3.30) at reltol 1e-4 and
+ota1_step was run with version E of 3.30 at reltol 1e-4 and
 1e-5 at each corner (``signoff sim`` of scratch copies, the drawn
 comparator extracted, six to eight runs sharing the machine). The figures
 are given in the following table.
@@ -2002,7 +2003,7 @@ corner at both, with less than 0.1 mV of margin at tt and ff_hot at 1e-5.
 
 cm_step now runs at 3e-4 without device bypass, which moved its figures by
 up to 10 mV (3.19). It was run at 3e-4 and 1e-4 at each corner with the
-settle timer and the shielded comparator (``signoff sim`` of scratch
+settle timer and the shielded comparator of version E (``signoff sim`` of scratch
 copies, the drawn comparator extracted, five to eight runs sharing the
 machine), with the figures of the following table.
 
@@ -2029,7 +2030,7 @@ listed in signoff/pending (cm_step_convergence). No run at 3e-5 was made.
 ------------------------------------------------------------
 
 ota1_step was run once at each crossing corner of crossings/crossings.toml
-with the kept circuit (``signoff sim``, the drawn comparator extracted, at
+with version E of 3.30 (``signoff sim``, the drawn comparator extracted, at
 1e-4 in scratch copies and at the deck's own 1e-5, five to eight runs
 sharing the machine). The figures are given in the following table as
 done_ns, residual_mv, wrong_decision_mv and done_drop_mv.
@@ -2054,3 +2055,37 @@ millivolts appear at the fast crossing at low supply, where the logic is
 slower than at ff_hot while the pulses are not. The misses are listed in
 signoff/pending (corner_crossings). The other blocks' crossings of 3.22
 were not rerun with the new comparator drawing and the settle timer.
+
+3.34 A one-shot held on through power-down, and what is kept
+------------------------------------------------------------
+
+The clean-clone ``.ci/run`` of version E (3.30) ended in SIGNOFF FAIL on two
+rows that had been met. power_down_current read 20.66 uA at ff_hot against
+8.66 uA before, and sample 11 of the offset bench missed DONE1 in its first
+integration (Vg1 at -1.77 mV at the end of the phase), so the post gave no
+offset. Scratch wakeup runs at ff_hot cut at 3 us gave 20.66 uA with the
+timer cell, with the timer replaced by a grounded HOLD, and with the
+unshielded drawing and the timer, and 8.66 uA for the shielded drawing with
+the previous controller and for the previous circuit. With the sink bias
+started at VDD the timer's circuit also read 8.66 uA. A dump of every node
+at 2.5 us showed the cause: one one-shot of each pulse driver (P in
+pulse_driver4, N in pulse_driver2) came out of the initial solution set,
+and fired its level-0 cell through the whole power-down. In power-down VBP
+sits at VDD, so the one-shot's ramp has no current and the latch is never
+reset. The controller's new gate changed the initial solution, and the
+previous controller happens to come up with every one-shot clear. This is
+a fault of the drivers, which the earlier reasoning of review case T4 (no
+one-shot fires while the controllers are held idle) did not cover, because
+it starts from a set latch rather than a firing.
+
+A reset of the one-shot latches by the integrator reset would remove it,
+but it changes both drivers and the drawn pulse_driver4, which could not be
+drawn and run again in time. The settle timer and the controller's new
+latch gate are therefore taken out again, and with them the shielded
+comparator drawing, whose whole-OTA figures were only run at 1e-4 and whose
+offset samples were not run. The landing keeps the unshielded drawing, the
+previous controller, the schematic drawn with wires, the decision figures
+of ota1_step and their rows, cm_step without bypass and the eight-slot
+``.ci/run``. The shielded drawing, the timer and the controller change are
+in the project's history. The open items are listed in signoff/pending
+(pulse_driver4_one_shot_power_up, ota1_wrong_decision, ota1_done_drop).

@@ -147,23 +147,26 @@ U4   low       The charge bench holds the outputs at VCM    Not run. The crossin
 
 The drawn comparator was redrawn with shields beside its input lanes, and a
 settle timer (a ramp on the preamp tail bias) was added to the first OTA,
-which now fires its latch only when both the ready line and the timer allow
-it (design notes 3.29 and 3.30). The cases that led to the change came from
-whole-OTA and clean-clone runs, and are given in the following table.
+which then fired its latch only when both the ready line and the timer
+allowed it (design notes 3.29 and 3.30). Neither is kept in this landing,
+because the timer's controller left a one-shot of each driver set through
+power-down and the shielded drawing was not run at the deck's tolerance
+with the offset samples (design notes 3.34). The cases that led to the
+change came from whole-OTA and clean-clone runs, and are given in the
+following table.
 
 ==== ========= ============================================ ============================================== ============================================
 Case Severity  Failing case                                 Fix or reason for none                         Covered by
 ==== ========= ============================================ ============================================== ============================================
-Q1   serious   The drawn enable lines put -0.22 fC on the   Fixed for the enable lines. VDD shields,       ``comparator_offset`` in
-               floating virtual ground at every DONE1,      moved enable lanes, equal input lanes and      signoff/comparator.toml at every corner;
-               -0.41 mV against a 0.16 to 0.3 mV finest     tracks: +0.0036 fC (design notes 3.29). The    row ota1_done_drop, missed and listed
-               step.                                        drop at DONE1 no longer has one sign, but
-                                                            still reads up to 0.21 mV at 1e-5 (3.31).
-Q2   serious   At ff_hot the latch fires 0.73 ns after the  Partly fixed. The settle timer holds the latch row ota1_wrong_decision, missed at every
-               preamp release while Vg1 recovers from a     about 0.9 ns at ff_hot, and the worst wrong    corner and listed
-               pulse, and decides the wrong sign at up to   decision there fell to 0.33 to 0.43 mV. At tt
-               0.87 mV; at tt decisions of the wrong sign   and ss_cold wrong decisions of 1.5 to 4.8 mV
-               follow large steps.                          remain (design notes 3.30, 3.31).
+Q1   serious   The drawn enable lines put -0.22 fC on the   Drawn, not kept. VDD shields, moved enable     ``comparator_offset`` in
+               floating virtual ground at every DONE1,      lanes, equal input lanes and tracks: +0.0036   signoff/comparator.toml at every corner;
+               -0.41 mV against a 0.16 to 0.3 mV finest     fC (design notes 3.29). With the timer the     row ota1_done_drop, missed and listed
+               step.                                        drop still read up to 0.21 mV at 1e-5 (3.31).
+Q2   serious   At ff_hot the latch fires 0.73 ns after the  Tried, not kept. The settle timer held the     row ota1_wrong_decision, missed at every
+               preamp release while Vg1 recovers from a     latch about 0.9 ns at ff_hot, and the worst    corner and listed
+               pulse, and decides the wrong sign at up to   wrong decision there fell to 0.33 to 0.43 mV.
+               0.87 mV; at tt decisions of the wrong sign   At tt and ss_cold wrong decisions of 1.5 to
+               follow large steps.                          4.8 mV remained (design notes 3.30, 3.31).
 Q3   serious   CI past its landing limit (104 to 119        ``.ci/run`` keeps 8 simulations at once (the   clean-clone ``.ci/run`` time in the README;
                minutes) through 14 simulations on 8 cores   drawn cells first, then the whole core).       ci_time stays listed against the
                and the 1e-5 deck of ota1_step.              ota1_step stays at 1e-5, because its figures   30 minutes that the specification aims at
@@ -175,6 +178,11 @@ Q5   serious   DONE1 came at 105 ns at tt and at 118 and    Not fixed. The row s
                123 ns at points beyond ss_cold in 16-cycle  three recorded attempts (design notes 3.13,
                modulator runs, so the first OTA is short    3.25, 3.27).
                of 110 ns beyond ss_cold.
+Q6   serious   A one-shot latch of each pulse driver came   Not fixed. The timer was taken out, and the    ``wakeup`` pd_current_ua at ff_hot;
+               out of the initial solution set and stayed   reset of the one-shot latches by the           pulse_driver4_one_shot_power_up, listed
+               on through power-down at ff_hot, 20.7 uA     integrator reset that removes it is a change
+               against a 10 uA row, because VBP at VDD      of both drivers and of the drawn
+               leaves its ramp without current.             pulse_driver4 (design notes 3.34).
 ==== ========= ============================================ ============================================== ============================================
 
 The changed description (the shielded drawing with its couplings and
@@ -210,3 +218,7 @@ V4   medium    The ramp source draws about 30 uA on average Not fixed. The power
                power budget does not carry.                 would bring back the ss_cold headroom loss of
                                                             the driver's one-shot.
 ==== ========= ============================================ ============================================== ============================================
+
+The settle timer that this review worked through is not kept in this
+landing (design notes 3.34), so V3 and V4 apply to it when it returns, with
+the one-shot reset of Q6 and the phase change of V2.

@@ -29,9 +29,8 @@ The core contains the following blocks.
   VINP/VINN ─► integrator1 ── Vo1 ──► integrator2 ── Vo2 ───┘
   VREFP/VREFN   (Cs1 0.25 pF, Ci1 1 pF,  (Cs2 0.2 pF, Cd2 0.05 pF,
   VCM            ota1: comparator,        Ci2 0.4 pF, ota2: comparator,
-                 settle_timer,            ota_control2, pulse_driver2,
-                 ota_control4,            cmfb)
-                 pulse_driver4, cmfb)
+                 ota_control4,            ota_control2, pulse_driver2,
+                 pulse_driver4, cmfb)     cmfb)
         ▲                     ▲
         └──── y (DAC) ────────┘          RST_INT ─► reset synchronizer (dfstp on PH2)
 ```
@@ -41,17 +40,6 @@ control netlist of sky130_fd_sc_hd cells, a pulse driver with binary-weighted
 current cells, and a switched-capacitor CMFB. The quantizer strobes on DONE2,
 or on STROBE when DONE2 has not come, and the first OTA's controller starts
 from PH2D.
-
-After each decision the controller equalizes the preamp and releases it as
-soon as the latch outputs clear. The latch fires again when a line of kit
-delay cells has run out and, in the first OTA, when its settle timer has
-too. The timer is a ramp capacitor charged by a PMOS on the preamp's tail
-bias from the preamp release, so its hold-off follows the bias currents
-rather than the logic's corner. It is sized so that the delay line still
-sets the comparison time at ss_cold and the timer holds the latch longer at
-tt and ff_hot, where the preamp would otherwise decide before it has
-followed Vg1 back from the dip of the last pulse. The first OTA's
-comparison takes about 2.6 ns at tt, 3.9 ns at ss_cold and 2.2 ns at ff_hot.
 
 ### 1.1 Pulse drivers and common mode
 
