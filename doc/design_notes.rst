@@ -2089,3 +2089,16 @@ of ota1_step and their rows, cm_step without bypass and the eight-slot
 ``.ci/run``. The shielded drawing, the timer and the controller change are
 in the project's history. The open items are listed in signoff/pending
 (pulse_driver4_one_shot_power_up, ota1_wrong_decision, ota1_done_drop).
+
+3.35 Run time with eight simulations at once
+--------------------------------------------
+
+``.ci/run`` now runs the two drawn cells' configurations first, side by
+side with four slots each, and then the whole core with eight, so at most
+eight simulations run at once. The clean-clone run of the README took 49.5
+minutes, against 104 to 109 minutes with 14 simulations on the 8 cores.
+Each whole-core run took a third to a half of its earlier analysis time
+with the same figures (ota1_step at ff_hot 1086 s against 3107 s,
+modulator_dc at tt 1076 s against 3439 s), so the sharing cost far more
+than the 13% that the 1 us cut of the whole core suggested. The run-time
+table of the README is made by tools/run_times.py from the run folders.

@@ -50,3 +50,18 @@ def test_missing_analysis_time_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(run_times.RunError):
         run_times.collect([tmp_path])
+
+
+def test_tool_logs_without_a_deck_are_not_runs(tmp_path):
+    make_run(tmp_path, "a/tt", 1000.0, 1100.0, 90.0)
+    (tmp_path / "faults" / "slip").mkdir(parents=True)
+    (tmp_path / "faults" / "slip" / "run.log").write_text("signoff log\n")
+    assert [run["name"] for run in run_times.collect([tmp_path])] == ["spec/a/tt"]
+
+
+def test_deck_without_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "a" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* deck\n")
+    with pytest.raises(run_times.RunError):
+        run_times.collect([tmp_path])

@@ -43,12 +43,13 @@ def collect(roots):
     runs = []
     for root in roots:
         root = Path(root)
-        logs = sorted(root.glob("**/run.log"))
-        if not logs:
+        # a simulation folder holds its deck; other logs are the tools' own
+        decks = sorted(root.glob("**/run.sp"))
+        if not decks:
             raise RunError(f"{root}: no run folders")
-        for log in logs:
-            run = read_run(log.parent)
-            run["name"] = str(log.parent.relative_to(root))
+        for deck in decks:
+            run = read_run(deck.parent)
+            run["name"] = str(deck.parent.relative_to(root))
             runs.append(run)
     return runs
 

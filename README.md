@@ -112,14 +112,15 @@ still simulate its schematic, because its drawn one-shot pulse is about
 twice as wide as on the schematic, so its coarse levels deliver about twice
 their schematic charge (design notes 3.15). No figure comes from a fully
 extracted core, and none from a model. Each deck carries its own reltol
-(design notes 2.1), and the whole-core decks, offset aside, also set device
-bypass (design notes 3.19).
+(design notes 2.1), and the modulator decks also set device bypass (design
+notes 3.19).
 
 The results are given in the following table, from the clean-clone run
-started at 18:18 on the day of this landing. Its figures agree to the
-printed digits with those of the runs started at 08:08 and 10:31, which
-this table gave before, and with those of the clean-clone run started at
-00:01 on the next day, which took 104 minutes.
+started at 08:22 on the day of this landing (a fresh clone in a mktemp
+folder, an empty HOME, the machine otherwise idle). Every figure of a row
+that it shares with the clean-clone runs that this table gave before agrees
+with them to the printed digits, except cm_stability, whose deck no longer
+sets device bypass.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -131,7 +132,9 @@ this table gave before, and with those of the clean-clone run started at
 | input_offset (3σ of 30 samples) | ±24 | mV | -15.7 | | | met |
 | power | ≤ 0.8 | mW | 0.321 | | | met |
 | power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
-| cm_stability | ≤ 50 | mV | 18.9 | 28.8 | 25.1 | met |
+| cm_stability | ≤ 50 | mV | 18.3 | 18.6 | 18.7 | met |
+| ota1_wrong_decision | ≤ 0.1 | mV | 49.4 | 6.54 | 1.11 | missed, listed |
+| ota1_done_drop | ±0.05 | mV | -0.465 | -0.374 | -0.551 | missed, listed |
 | second_integrator_dc | ≤ 30 | mV | 9.4 | 7.5 | 5.9 | met |
 | second_integrator_neg | ≤ 30 | mV | 11.0 | 8.9 | 10.0 | met |
 | loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
@@ -156,10 +159,10 @@ reconstruction still holds, because it uses the charge left on Ci1. Its
 design notes 3.16), and the row is met at both tolerances. The
 finest_step_vbn_shift rows move VBN_CM 45 mV either side of VREF_CM on the
 extracted driver (review case T3, design notes 3.20), and the ss_cold miss
-is listed in signoff/pending. cm_step with bypass read 18.9, 28.8 and 25.1 mV against
-18.3, 18.6 and 18.7 mV without it, so its ss_cold and ff_hot figures moved
-by more than a tenth of their margin and are not converged (design notes
-3.19). The planted circuit fault (bias replica diode ten times too wide) is
+is listed in signoff/pending. cm_step runs without device bypass, which
+had moved its ss_cold and ff_hot figures by up to 10 mV (design notes 3.19),
+and its ss_cold and ff_hot figures are not shown converged against 1e-4
+(signoff/pending, cm_step_convergence). The planted circuit fault (bias replica diode ten times too wide) is
 caught by finest_step_direction.
 
 At ss_cold the sweep of kick sizes of review case T1 (`make kick-sweep`,
@@ -170,8 +173,15 @@ its enable lines put about -0.41 mV on the floating virtual ground at tt
 (scratch ota1_step runs at reltol 1e-4, extracted comparator against its
 schematic),
 from couplings of EN_PRA and ENPB to INN 0.12 and 0.24 fF larger than
-to INP in the drawn comparator (design notes 3.28). A layout that
-cancels it and keeps comparator_offset within its row is not drawn yet.
+to INP in the drawn comparator (design notes 3.28). ota1_done_drop reads
+this drop, and ota1_wrong_decision the decisions of the wrong sign that
+the drawn preamp makes when it has not followed Vg1 (design notes 3.30).
+A drawing with VDD shields cancels the enable-line charge and passes
+signoff/comparator.toml, and a settle timer cut the wrong decisions at
+ff_hot, but neither is kept in this landing: the timer's controller left a
+one-shot of each driver set through power-down (20.7 uA at ff_hot), and the
+shielded drawing was not run at the deck's tolerance with the offset
+samples (design notes 3.29 to 3.34).
 
 The preset_high rows start the CMFB sink bias at VDD instead of at ground
 (design notes 3.24). At the crossing corners, outside CI, ota1_step misses
@@ -179,31 +189,35 @@ its residual row at both fast crossings (0.884 and 0.924 mV) and DONE1 at
 the slow one, and cm_step meets its row at all three (design notes 3.22).
 
 The analysis time of each run is given in seconds in the following table,
-from the run started at 18:18, with ten runs sharing the 8 cores.
+from the run started at 08:22, made with `python3 tools/run_times.py
+build/signoff/dolstep` in its clone. Sharing is the mean number of
+simulations in progress over the run's life, itself included.
 
-| Bench | reltol | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| ota1_step | 1e-5 | 4926 | 5545 | 3107 |
-| offset (each of 30) | 3e-4 | 262 to 431 | | |
-| modulator_dc | 3e-4, bypass | 3439 | 3928 | 2138 |
-| modulator_neg | 3e-4, bypass | 3049 | 3517 | 2108 |
-| modulator_sine, 18 integrations | 3e-4, bypass | 3802 | | |
-| wakeup, sink bias at ground | 1e-3 | 835 | 801 | 537 |
-| wakeup, sink bias at VDD | 1e-3 | 725 | 693 | 489 |
-| cm_step | 3e-4, bypass | 1576 | 1741 | 1144 |
-| finest_step | 1e-5 | 61 | 56 | 70 |
+| Bench | reltol | tt | ss_cold | ff_hot | Sharing |
+|---|---|---|---|---|---|
+| ota1_step | 1e-5 | 1764 | 2150 | 1086 | 8.0 |
+| offset (each of 30) | 3e-4 | 82 to 137 | | | |
+| modulator_dc | 3e-4, bypass | 1076 | 1239 | 618 | 8.0 |
+| modulator_neg | 3e-4, bypass | 962 | 1068 | 718 | 8.0 |
+| modulator_sine, 18 integrations | 3e-4, bypass | 1414 | | | 7.8 |
+| wakeup, sink bias at ground | 1e-3 | 302 | 329 | 225 | 8.0 |
+| wakeup, sink bias at VDD | 1e-3 | 343 | 300 | 245 | 7.1 to 7.3 |
+| cm_step | 3e-4 | 910 | 1057 | 572 | 4.8 to 7.1 |
+| finest_step | 1e-5 | 13 | 12 | 14 | 8.0 |
 
-The total over the runs of signoff/dolstep.toml is about 54,700 s, and the
-longest single run is ota1_step at ss_cold. The specification aims CI at 30 minutes and the plan allows 75.
-On this machine one integration of the whole core costs about 270 s of one
-core at 1e-4, and eight runs at once go about 1.4 times slower than one
-alone. The run started at 18:18 took 105 minutes from start to end, and
-cm_step at ss_cold, which `signoff run` starts last because its row is the
-last of the whole-core rows, ended last. The run time is bound by the sum of
-the work and not by the number of slots (design notes 3.23). ota1_step
-takes a quarter of it and stays at 1e-5, because at 3e-5 its residual moved
-by 0.13 mV at tt and read 0.602 mV at ff_hot. The run time stays open
-(signoff/pending, ci_time).
+The total over the 55 runs of signoff/dolstep.toml (the fault's reruns of
+finest_step included) is 19,504 s, and the longest single run is ota1_step
+at ss_cold (2150 s). `.ci/run` took 49.5 minutes from start to end (08:22:19
+to 09:11:51), of which the whole core's runs took 48.2 minutes and the two
+drawn cells about a minute before them. At most eight simulations ran at
+once. With 14 at once the same benches took two to three times as long each
+(the previous table gave 3107 s for ota1_step at ff_hot). The CI machine ran
+about a tenth slower than this one, so the run should take about 55 minutes
+there, which leaves about 65 minutes of the 120-minute landing limit for
+the next stage. The 85-minute budget is met. ota1_step stays at 1e-5
+(design notes 3.31) and is the longest run, and cm_step, which starts after
+the offset samples and the wake-up runs, ends last. The specification aims
+CI at 30 minutes, so the run time stays listed (signoff/pending, ci_time).
 
 ## 4. Set-up and use
 
