@@ -2063,7 +2063,10 @@ The clean-clone ``.ci/run`` of version E (3.30) ended in SIGNOFF FAIL on two
 rows that had been met. power_down_current read 20.66 uA at ff_hot against
 8.66 uA before, and sample 11 of the offset bench missed DONE1 in its first
 integration (Vg1 at -1.77 mV at the end of the phase), so the post gave no
-offset. Scratch wakeup runs at ff_hot cut at 3 us gave 20.66 uA with the
+offset. The cause of that miss was not traced beyond the longer tt
+comparisons of the timer (2.63 against 2.54 ns) and the wrong decisions of
+3.30, and it is not seen with the kept circuit (all 30 samples reached
+DONE1 in the run of the README). Scratch wakeup runs at ff_hot cut at 3 us gave 20.66 uA with the
 timer cell, with the timer replaced by a grounded HOLD, and with the
 unshielded drawing and the timer, and 8.66 uA for the shielded drawing with
 the previous controller and for the previous circuit. With the sink bias
