@@ -28,12 +28,13 @@ ramp_off  amp_off_source amp_off 100
 
 * ------------------------------------------------------------------ drivers at three output levels
 .param swing = 0.19
+* RST of the one-shot latches tied low
 xlow      vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_off amp_on
-+         vbp vref_cm vcm op_low on_low pulse_driver4
++         0 vbp vref_cm vcm op_low on_low pulse_driver4
 xmid      vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_off amp_on
-+         vbp vref_cm vcm op_mid on_mid pulse_driver4
++         0 vbp vref_cm vcm op_mid on_mid pulse_driver4
 xhigh     vdd 0 cmp_p cmp_n amp_off amp_off amp_off amp_on amp_off amp_off amp_off amp_on
-+         vbp vref_cm vcm op_high on_high pulse_driver4
++         0 vbp vref_cm vcm op_high on_high pulse_driver4
 
 * Each output sits on 0.5 pF, about its real load, returned to its source
 * through 1 kOhm. The source current then carries the charge of a pulse

@@ -60,6 +60,7 @@ proc oneshot_n {x cmp} {
         [d MNSET${x}B  nfet_01v8 0.42 0.15 [list pulse_b_$x VSS]  pulse_$x] \
         [d MNRST${x}B  nfet_01v8 0.42 0.15 [list VSS pulse_$x]    pulse_b_$x] \
         [d MNRST${x}A  nfet_01v8 0.42 0.15 [list pulse_$x VSS]    reset_$x] \
+        [d MNRST${x}C  nfet_01v8 0.42 0.15 [list pulse_$x VSS]    RST] \
         [d MNDLY${x}   nfet_01v8 0.42 0.15 [list VSS delay_in_$x] pulse_$x] \
         [d MNRMP${x}   nfet_01v8 0.84 0.15 [list VSS ramp_$x]     delay_in_$x] \
         [d MNSQA${x}   nfet_01v8 0.42 0.15 [list VSS ramp_b_$x]   ramp_$x] \
@@ -70,17 +71,18 @@ proc oneshot_n {x cmp} {
 
 proc oneshot_p {x cmp} {
     return [list \
-        [d MPSET${x}A  pfet_01v8 0.84 0.15 [list VDD mid_set$x]         $cmp] \
-        [d MPSET${x}B  pfet_01v8 0.84 0.15 [list mid_set$x pulse_b_$x]  pulse_$x] \
-        [d MPRST${x}B  pfet_01v8 0.84 0.15 [list pulse_$x mid_rst$x]    pulse_b_$x] \
-        [d MPRST${x}A  pfet_01v8 0.84 0.15 [list mid_rst$x VDD]         reset_$x] \
-        [d MPDLY${x}   pfet_01v8 0.84 0.15 [list VDD delay_in_$x]       pulse_$x] \
-        [d MPRMP${x}   pfet_01v8 0.84 0.15 [list starve_$x ramp_$x]     delay_in_$x] \
-        [d MPSQA${x}   pfet_01v8 0.84 0.15 [list VDD ramp_b_$x]         ramp_$x] \
+        [d MPSET${x}A  pfet_01v8 0.84 0.15 [list VDD mid_set$x]          $cmp] \
+        [d MPSET${x}B  pfet_01v8 0.84 0.15 [list mid_set$x pulse_b_$x]   pulse_$x] \
+        [d MPRST${x}B  pfet_01v8 1.05 0.15 [list pulse_$x mid_rst$x]     pulse_b_$x] \
+        [d MPRST${x}A  pfet_01v8 1.05 0.15 [list mid_rst$x mid_clear_$x] reset_$x] \
+        [d MPRST${x}C  pfet_01v8 2.52 0.15 [list mid_clear_$x VDD]       RST] \
+        [d MPDLY${x}   pfet_01v8 0.84 0.15 [list VDD delay_in_$x]        pulse_$x] \
+        [d MPRMP${x}   pfet_01v8 0.84 0.15 [list starve_$x ramp_$x]      delay_in_$x] \
+        [d MPSQA${x}   pfet_01v8 0.84 0.15 [list VDD ramp_b_$x]          ramp_$x] \
         [d MPSTV${x}   pfet_01v8 2.25 0.50 [list VDD starve_$x VDD] vbp_delay] \
-        [d MPSQB${x}   pfet_01v8 0.84 0.15 [list VDD reset_$x]          ramp_b_$x] \
-        [d MPBFA${x}   pfet_01v8 1.68 0.15 [list pulse_n_$x VDD]        pulse_$x] \
-        [d MPBFB${x}   pfet_01v8 3.36 0.15 [list VDD fire_$x]           pulse_n_$x]]
+        [d MPSQB${x}   pfet_01v8 0.84 0.15 [list VDD reset_$x]           ramp_b_$x] \
+        [d MPBFA${x}   pfet_01v8 1.68 0.15 [list pulse_n_$x VDD]         pulse_$x] \
+        [d MPBFB${x}   pfet_01v8 3.36 0.15 [list VDD fire_$x]            pulse_n_$x]]
 }
 
 # level select of one side: XK is p0 .. n3
@@ -710,7 +712,7 @@ foreach key [array names span] {
 
 # ---------------------------------------------------------------- ports
 set ports {VDD VSS CMP_P CMP_N AMP_P0 AMP_P1 AMP_P2 AMP_P3 AMP_N0 AMP_N1 AMP_N2 AMP_N3
-           VBP VBN_CM VCM OUTP OUTN}
+           RST VBP VBN_CM VCM OUTP OUTN}
 set index 0
 foreach net $ports {
     incr index

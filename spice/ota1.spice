@@ -12,7 +12,7 @@ xctl   VDD VSS PHI CMP_P CMP_N EN_PRA EN_LTC
 
 * pulse driver
 xdrv   VDD VSS CMP_P CMP_N AMP_P0 AMP_P1 AMP_P2 AMP_P3 AMP_N0 AMP_N1 AMP_N2 AMP_N3
-+      VBP VBN_CM VCM VOP VON pulse_driver4
++      RST VBP VBN_CM VCM VOP VON pulse_driver4
 
 * output common mode
 xcmfb  VDD VSS VOP VON VCM VREF_CM PH_IDLE PH_ACT RST VBN_CM cmfb
