@@ -2105,3 +2105,86 @@ with the same figures (ota1_step at ff_hot 1086 s against 3107 s,
 modulator_dc at tt 1076 s against 3439 s), so the sharing cost far more
 than the 13% that the 1 us cut of the whole core suggested. The run-time
 table of the README is made by tools/run_times.py from the run folders.
+
+3.36 One-shot latches cleared by the integrator reset
+-----------------------------------------------------
+
+Each one-shot of both pulse drivers is a latch of two NOR gates that its
+comparator output sets and its ramp resets. In power-down VBP sits at VDD
+and the ramp has no current, so a latch that comes out of the initial
+solution set stays set and fires its level-0 cell (3.34). The reset side of
+every latch is now a three-input NOR, pulse = NOR(reset, pulse_b, RST), with
+one PMOS more in series in the pull-up and one NMOS more in parallel in the
+pull-down. RST is the integrator reset, which ota1 and ota2 already carry
+to the CMFB. It enters pulse_driver4 after AMP_N3 and pulse_driver2 after
+AMP_N1, and the finest-step benches tie it to ground. The controllers are
+idle while RST is high (PHI = PH2D & RSTB), so clearing the latches then
+changes nothing in normal operation.
+
+The RST PMOS sits at the VDD end of the stack, so the two inner nodes stay
+charged while RST is low. A third minimum PMOS would have slowed the set
+edge by about 40%. The RST device was made 2.52 um wide and the other two
+1.05 um, which keeps the series resistance close to that of the old stack.
+The delay from CMP_P to the rise of pulse_p was read on the schematic
+driver alone in a scratch deck (not kept, reltol 1e-4), with the figures of
+the following table.
+
+=================================  ======  =======  ======
+Pull-up stack                      tt      ss_cold  ff_hot
+=================================  ======  =======  ======
+Before, two at 0.84 um             174 ps  273 ps   130 ps
+Three at 0.84 um                   239 ps  387 ps   174 ps
+RST at 1.68 um, two at 0.84 um     208 ps  331 ps   154 ps
+Three at 1.26 um                   178 ps  283 ps   133 ps
+RST at 2.52 um, two at 1.05 um     175 ps  275 ps   132 ps
+=================================  ======  =======  ======
+
+The last row is kept. Its fire_p pulse at tt is 767 ps against 757 ps
+before. The same deck was run at ff_hot with VBP at VDD, RST high, the P
+latch started set and one CMP_N pulse. The previous driver held both
+latches set and drew 15.8 uA, and the new one cleared them and drew
+3.5 uA.
+
+In the drawing, MNRSTPC and MNRSTNC follow the reset devices of the NMOS
+one-shot row and MPRSTPC and MPRSTNC those of the PMOS row. Both rows gain
+one device of the same footprint, so the two halves of each one-shot still
+stack, and the cell keeps its size. ``signoff run signoff/pulse_driver4.toml
+--only drc,lvs`` passes, with 145 devices and 18 ports matched. The RST
+track changed the automatic packing of the one-shot channels. In the
+netlist of ``signoff extract`` the wiring of ramp_p moved from 6.61 to
+6.67 fF, and that of ramp_n, ramp_b_n and delay_in_n fell from 7.71, 5.89
+and 6.56 fF to 6.82, 5.02 and 4.83 fF. On that netlist the scratch deck at
+tt read fire_p at 1568 ps against 1554 ps and fire_n at 1558 ps against
+1673 ps, so the N one-shot, which was 8% longer, now matches the P one
+within 1%. Three other places for the new devices (before the set NOR,
+between the two NORs, after the buffers) were drawn in scratch copies. None
+brought the N pulse back, since all left ramp_n at 6.8 to 7.0 fF, and two
+of them made the P set delay 10 and 14% longer. The place beside the reset
+devices was kept.
+
+The shorter N pulse carries less level-3 charge, so the smallest finest
+step fell by 3 to 12% while the largest moved by less than 7%. The figures
+of ``signoff sim signoff/pulse_driver4.toml finest_step`` (extracted,
+reltol 1e-5) on clean clones before and after the change are given in the
+following table as the smallest and largest finest step in mV.
+
+=========  ===============  ===============  ===============  ===============
+Corner     Before, nominal  After, nominal   Before, VBN_CM   After, VBN_CM
+                                             -45 / +45 mV     -45 / +45 mV
+=========  ===============  ===============  ===============  ===============
+tt         0.181 / 0.195    0.161 / 0.193    0.124 / 0.261    0.114 / 0.259
+ss_cold    0.244 / 0.282    0.215 / 0.277    0.167 / 0.378    0.147 / 0.371
+ff_hot     0.157 / 0.177    0.145 / 0.165    0.114 / 0.224    0.111 / 0.214
+=========  ===============  ===============  ===============  ===============
+
+The rows met before are still met, and finest_step_vbn_shift_size is still
+missed at ss_cold (0.371 mV). ``signoff sim signoff/dolstep.toml wakeup
+--corner ff_hot`` (schematic, the same clones) read power_down_current at
+8.14 uA against 8.66 uA, and the common modes at 0.925, 0.845 and 0.638 V
+(0.925, 0.837 and 0.634 V before), or 0.908, 0.846 and 0.619 V with the
+sink bias started at VDD (0.914, 0.844 and 0.627 V). The RST device, which is off in power-down,
+also cuts the leakage of each reset stack. In the scratch deck at ff_hot
+with every latch clear, pulse_driver4 drew 3.46 uA against 3.72 uA. In
+scratch copies of the wakeup bench that start all eight one-shot latches
+set, the core drew 32.6 uA with the previous drivers and 8.14 uA with the
+new ones.
