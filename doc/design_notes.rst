@@ -2188,3 +2188,109 @@ with every latch clear, pulse_driver4 drew 3.46 uA against 3.72 uA. In
 scratch copies of the wakeup bench that start all eight one-shot latches
 set, the core drew 32.6 uA with the previous drivers and 8.14 uA with the
 new ones.
+
+3.37 Preamp hold-off and latch wait, tried and not kept
+-------------------------------------------------------
+
+Scratch ota1_step runs that saved EN_PRA and the driver's fire lines showed
+where the wrong decisions of 3.30 come from. The preamp is released when the
+decision clears, which falls within 0.05 ns of the end of the driver pulse
+at every corner. The end of a finest pulse leaves a kick of about -0.5 mV on
+Vg1 for about 0.2 ns at tt, from the switches' turn-off, and Vg1 then
+settles over about 0.5 ns. The preamp follows the kick, and the latch can
+decide its sign. With the preamp current doubled (the bias cell's VB_PRE
+leg at 17 uA, scratch copies at reltol 1e-4, shielded drawing), the latch
+decided faster and followed the kick more closely, and wrong decisions at
+ff_hot rose to 2.80 mV (1.27 mV at tt), so that change was dropped.
+
+A leaf cell, settle_timer, then held the preamp equalized for a
+bias-tracking time after each decision. A PMOS (4/0.5) on VB_PRE, through
+an RC filter, charges a ramp node that NMOS switches hold at VSS while
+CMP_P or CMP_N is high, or while RST is high, and an inverter squares it
+into HOLD. The node has no capacitor of its own. Standalone schematic runs
+read a hold-off of 0.29 to 0.34 ns beyond the gate path at tt, ss_cold,
+ff_hot, ff at -40 C, ss at 125 C and ff at 125 C and 1.62 V. The
+controller released the preamp with EN_PRA = PHI & !DONE & !HOLD & no
+decision (a kit and4bb). This is version F below. It left the preamp only
+0.44 to 0.67 ns to develop at ff_hot and tt, and 12 mismatch samples of the
+offset bench at tt spread with a sigma of 6.56 mV against 5.03 mV for the
+same samples of the previous circuit (3 sigma reached -24.15 mV against the
+24 mV row). A second ramp of the same cell (version G), held at VSS while
+HOLD is high and loaded by a 2.8 um MIM capacitor, then made the latch wait
+for 0.90, 1.08 and 0.86 ns after the preamp release at tt, ss_cold and
+ff_hot (standalone), through EN_LTC = EN_PRA & latch_delay & ready3 & !WAIT.
+
+The whole-OTA figures are given in the following table (``signoff sim`` of
+scratch copies, drawn comparator with VDD shields extracted, driver
+schematic, five to eight runs sharing the machine). Each cell gives
+done_ns, residual_mv, wrong_decision_mv and done_drop_mv, and K is the
+circuit kept in this landing (3.38).
+
+=======  ======  =================================  =================================  =================================
+Version  reltol  tt                                 ss_cold                            ff_hot
+=======  ======  =================================  =================================  =================================
+F        1e-4    62.8 / 0.317 / 0.745 / +0.038      (1)                                58.6 / 0.350 / 0.138 / +0.232
+F        1e-5    76.9 / 0.189 / 1.016 / -0.055      not run to the end                 53.9 / 0.144 / 0.196 / +0.104
+G        1e-5    86.1 / 0.206 / 1.237 / +0.033      (1)                                62.0 / 0.382 / 0.110 / +0.134
+K        1e-5    68.7 / 0.250 / 5.111 / +0.050      125 (2) / 0.083 / 5.973 / +0.047   51.0 / 0.461 / 0.429 / +0.154
+=======  ======  =================================  =================================  =================================
+
+(1) The latch fired with Vg1 at -0.17 mV (F, at 1248.87 ns) or -0.13 mV (G,
+at 1247.46 ns) in the fourth step and had not decided when the phase ended
+1.5 to 3 ns later, so the post found a latch edge without a decision and
+gave no figures.
+
+(2) one of the five steps ended without DONE1.
+
+The median comparison periods were 2.59 and 2.13 ns at tt and ff_hot for F,
+2.75 and 2.47 ns for G, and 2.51 and 2.02 ns for K. Version G gave the
+smallest wrong decisions at ff_hot (0.110 mV, against 0.429 mV for K) and a
+drop within its row at tt, but neither version is kept. The review of
+the change (design review section 6, case X1) found that the
+specification fixes the OTA control as a gate-level netlist of kit cells
+with two delay lines, and the plan gives each CB-OTA four blocks, so an
+analog timer in the control path departs from the specification. The same
+holds for the settle timer of 3.30. The hold-off and the wait must track
+the driver's pulse and the preamp's bias current, while kit delay cells
+track the logic corner, which is three times slower at ss_cold than at
+ff_hot. A hold-off made of kit cells would take the development time of F
+at tt and ff_hot, or lengthen the ss_cold comparison, so none was built.
+The figures are kept here for a change of the specification.
+
+3.38 Shielded comparator with the previous controller, kept
+-----------------------------------------------------------
+
+With the one-shots cleared by RST (3.36), the shielded comparator drawing of
+3.29 (VDD shields beside the input lanes, enable-line charge +0.0036 fC)
+returns, with the previous controller and its logic line. ota1_step was
+run on it at reltol 1e-4 and 1e-5 at each corner (``signoff sim`` of
+scratch copies that also saved EN_PRA and the fire lines, drawn comparator
+extracted, driver schematic, six to eight runs sharing the machine). The
+figures are given in the following table.
+
+=========  ======  =======  ===========  ======  =================  ============  ============
+Corner     reltol  done_ns  residual_mv  Missed  wrong_decision_mv  done_drop_mv  Analysis (s)
+=========  ======  =======  ===========  ======  =================  ============  ============
+tt         1e-4    76.3     0.178        0       5.007              +0.061        703
+tt         1e-5    68.7     0.250        0       5.111              +0.050        1732
+ss_cold    1e-4    114.9    0.090        0       4.919              +0.040        974
+ss_cold    1e-5    125      0.083        1       5.973              +0.047        2492
+ff_hot     1e-4    53.7     0.730        0       1.464              +0.198        514
+ff_hot     1e-5    51.0     0.461        0       0.429              +0.154        1284
+=========  ======  =======  ===========  ======  =================  ============  ============
+
+The residual moved by 0.072 mV at tt and 0.27 mV at ff_hot between the two
+tolerances, against a tenth of their margins of 0.035 and 0.014 mV, and at
+1e-4 it misses its row at ff_hot. At ss_cold it agrees within 0.007 mV,
+but one step more ends without DONE1 at 1e-5. The figures are therefore not
+converged at 1e-4, and the deck stays at 1e-5. done_ns meets its row at tt
+and ff_hot at both tolerances. At 1e-5, ota1_residual is met at every corner
+with at least 0.139 mV of margin (ff_hot). Against the previous drawing in
+the clean-clone run of the README (1e-5), the worst wrong decision fell
+from 49.4, 6.54 and 1.11 mV to 5.11, 5.97 and 0.43 mV, and the drop from
+-0.465, -0.374 and -0.551 mV to +0.050, +0.047 and +0.154 mV. The drop is
+within its row at ss_cold only (tt is 0.0001 mV over), and wrong decisions
+of several millivolts after large steps remain at tt and ss_cold, so both
+rows stay listed. The median comparison periods at 1e-5 are 2.51, 3.97
+and 2.02 ns at tt, ss_cold and ff_hot, against 2.54, 3.99 and 2.04 ns for
+the previous drawing (3.30), so the ss_cold comparison is no longer.

@@ -148,25 +148,26 @@ U4   low       The charge bench holds the outputs at VCM    Not run. The crossin
 The drawn comparator was redrawn with shields beside its input lanes, and a
 settle timer (a ramp on the preamp tail bias) was added to the first OTA,
 which then fired its latch only when both the ready line and the timer
-allowed it (design notes 3.29 and 3.30). Neither is kept in this landing,
-because the timer's controller left a one-shot of each driver set through
-power-down and the shielded drawing was not run at the deck's tolerance
-with the offset samples (design notes 3.34). The cases that led to the
-change came from whole-OTA and clean-clone runs, and are given in the
-following table.
+allowed it (design notes 3.29 and 3.30). The shielded drawing is kept
+(design notes 3.38), once the one-shot latches were cleared by the
+integrator reset (3.36). The settle timer is not kept (3.34, and section 6,
+case X1). The cases that led to the change came from whole-OTA and
+clean-clone runs, and are given in the following table.
 
 ==== ========= ============================================ ============================================== ============================================
 Case Severity  Failing case                                 Fix or reason for none                         Covered by
 ==== ========= ============================================ ============================================== ============================================
-Q1   serious   The drawn enable lines put -0.22 fC on the   Drawn, not kept. VDD shields, moved enable     ``comparator_offset`` in
+Q1   serious   The drawn enable lines put -0.22 fC on the   Drawn and kept. VDD shields, moved enable      ``comparator_offset`` in
                floating virtual ground at every DONE1,      lanes, equal input lanes and tracks: +0.0036   signoff/comparator.toml at every corner;
-               -0.41 mV against a 0.16 to 0.3 mV finest     fC (design notes 3.29). With the timer the     row ota1_done_drop, missed and listed
-               step.                                        drop still read up to 0.21 mV at 1e-5 (3.31).
-Q2   serious   At ff_hot the latch fires 0.73 ns after the  Tried, not kept. The settle timer held the     row ota1_wrong_decision, missed at every
-               preamp release while Vg1 recovers from a     latch about 0.9 ns at ff_hot, and the worst    corner and listed
-               pulse, and decides the wrong sign at up to   wrong decision there fell to 0.33 to 0.43 mV.
-               0.87 mV; at tt decisions of the wrong sign   At tt and ss_cold wrong decisions of 1.5 to
-               follow large steps.                          4.8 mV remained (design notes 3.30, 3.31).
+               -0.41 mV against a 0.16 to 0.3 mV finest     fC (design notes 3.29). The drop reads         row ota1_done_drop, missed at tt and ff_hot
+               step.                                        +0.050, +0.047 and +0.154 mV (3.38).           and listed
+Q2   serious   At ff_hot the latch fires 0.73 ns after the  Tried, not kept. The settle timer, and later   row ota1_wrong_decision, missed at every
+               preamp release while Vg1 recovers from a     a preamp hold-off with a latch wait, cut the   corner and listed
+               pulse, and decides the wrong sign at up to   ff_hot figure to 0.33 and 0.110 mV, but an
+               0.87 mV; at tt decisions of the wrong sign   analog timer in the OTA control departs from
+               follow large steps.                          the specification (section 6, X1). The kept
+                                                            circuit reads 5.11, 5.97 and 0.43 mV (design
+                                                            notes 3.30, 3.37, 3.38).
 Q3   serious   CI past its landing limit (104 to 119        ``.ci/run`` keeps 8 simulations at once (the   clean-clone ``.ci/run`` time in the README;
                minutes) through 14 simulations on 8 cores   drawn cells first, then the whole core).       ci_time stays listed against the
                and the 1e-5 deck of ota1_step.              ota1_step stays at 1e-5, because its figures   30 minutes that the specification aims at
@@ -178,11 +179,11 @@ Q5   serious   DONE1 came at 105 ns at tt and at 118 and    Not fixed. The row s
                123 ns at points beyond ss_cold in 16-cycle  three recorded attempts (design notes 3.13,
                modulator runs, so the first OTA is short    3.25, 3.27).
                of 110 ns beyond ss_cold.
-Q6   serious   A one-shot latch of each pulse driver came   Not fixed. The timer was taken out, and the    ``wakeup`` pd_current_ua at ff_hot;
-               out of the initial solution set and stayed   reset of the one-shot latches by the           pulse_driver4_one_shot_power_up, listed
-               on through power-down at ff_hot, 20.7 uA     integrator reset that removes it is a change
-               against a 10 uA row, because VBP at VDD      of both drivers and of the drawn
-               leaves its ramp without current.             pulse_driver4 (design notes 3.34).
+Q6   serious   A one-shot latch of each pulse driver came   Fixed. Every one-shot latch of both drivers    ``wakeup`` pd_current_ua at ff_hot; DRC, LVS
+               out of the initial solution set and stayed   is cleared by the integrator reset, in the     and finest_step of signoff/pulse_driver4.toml
+               on through power-down at ff_hot, 20.7 uA     schematics and the drawn pulse_driver4
+               against a 10 uA row, because VBP at VDD      (design notes 3.36).
+               leaves its ramp without current.
 ==== ========= ============================================ ============================================== ============================================
 
 The changed description (the shielded drawing with its couplings and
@@ -219,6 +220,88 @@ V4   medium    The ramp source draws about 30 uA on average Not fixed. The power
                                                             the driver's one-shot.
 ==== ========= ============================================ ============================================== ============================================
 
-The settle timer that this review worked through is not kept in this
-landing (design notes 3.34), so V3 and V4 apply to it when it returns, with
-the one-shot reset of Q6 and the phase change of V2.
+The settle timer that this review worked through is not kept (design
+notes 3.34), and section 6 (case X1) found that an analog timer in the OTA
+control departs from the specification, so V3 and V4 apply only to a
+timer that the specification admits. The one-shot reset of Q6 is built
+(design notes 3.36), and the phase change of V2 was built as versions F and
+G of design notes 3.37, which are not kept for the same reason.
+
+6. Review of the preamp hold-off and the one-shot reset
+=======================================================
+
+Two changes were described for review against the specification alone, by
+reading with no simulation: a settle_timer cell that held the first OTA's
+preamp equalized for about 0.3 ns after each decision (version F of design
+notes 3.37), and a third input on the reset NOR of every one-shot of both
+pulse drivers, the integrator reset RST (3.36). The review gave the
+following cases.
+
+==== ========= ============================================ ============================================== ============================================
+Case Severity  Failing case                                 Fix or reason for none                         Covered by
+==== ========= ============================================ ============================================== ============================================
+W1   serious   In power-down the ramp node floats, and the  RST holds the ramp at VSS (3.37). Not kept.    ``wakeup`` pd_current_ua at ff_hot
+               squaring inverter can rest mid-rail and draw
+               crowbar current, near the 10 uA row.
+W2   serious   The development time is the ready line      Seen in the whole OTA: 0.44 ns at ff_hot and   ota1_step, the offset samples (3.37);
+               minus a bias-tracking hold-off, which do not 12 offset samples spread wider (6.56 against   version F not kept
+               track, and it is shortest at ff and -40 C.   5.03 mV sigma). A wait ramp was added (G).
+W3   serious   The hold-off is not shown to cover the kick  The kick and its settling read on the whole    ota1_step wrong_decision_mv (3.37)
+               after coarse and finest pulses at every      OTA at tt and ff_hot; version G brought the
+               corner.                                      ff_hot figure to 0.110 mV. Not kept.
+W4   medium    The first comparison of a phase gets no      As before the change; not changed.             ota1_step wrong_decision_mv
+               hold-off.
+W5   medium    Shorter development raises the input-        Seen: 6.56 against 5.03 mV sigma in 12         row input_offset (30 samples in CI)
+               referred latch offset.                       samples at tt (3.37).
+W6   medium    DONE time and comparison count not given.    Read for F, G and the kept circuit (3.37,      row ota1_done_time
+                                                            3.38).
+W7   medium    Three PMOS in series slow the one-shot's set The RST PMOS is 2.52 um and the others 1.05    finest_step rows, signoff/pulse_driver4.toml
+               edge and change the charge per level.        um: CMP_P to pulse_p 175, 275 and 132 ps
+                                                            against 174, 273 and 130 ps (3.36).
+W8   medium    A comparator output high while RST is high   Holds by design: RST sets PHI low, which       ``wakeup`` rows
+               fires a pulse when RST falls.                holds EN_LTC low, so the latch outputs are
+                                                            low through reset.
+W9   medium    Power-up states rest on one initial          Scratch wakeup runs with all eight one-shots   ``wakeup`` pd_current_ua; the forced start is
+               solution.                                    started set read 8.14 uA with the reset and    not a CI bench
+                                                            32.6 uA without (3.36).
+W10  low       The timer's current in the power row.        Not measured; not kept.                        row power
+W11  low       An analog timer in the OTA control is a      Same as X1.                                    
+               deviation from the specification.
+W12  low       Points the description left unclear (gate    Answered in the second description.
+               count, the measure of the hold-off, drawing,
+               the second OTA, the level-0 current in
+               power-down).
+==== ========= ============================================ ============================================== ============================================
+
+A second description added the wait ramp (version G) and the figures of F,
+and was reviewed the same way. The review gave the following cases.
+
+==== ========= ============================================ ============================================== ============================================
+Case Severity  Failing case                                 Fix or reason for none                         Covered by
+==== ========= ============================================ ============================================== ============================================
+X1   blocking  The specification makes the OTA control a    Accepted. F and G are not kept, and the        the specification's block list; design notes
+               gate-level netlist of kit cells with two     settle timer of 3.30 falls under the same      3.37 keeps the figures
+               delay lines, and the plan gives each CB-OTA  case. Kit delay cells track the logic corner,
+               four blocks, so an analog timer in the       so no hold-off of kit cells was built.
+               control path departs from it.
+X2   serious   The hold-off starts at the decision, not at  Not kept (X1).                                 ota1_step wrong_decision_mv
+               the pulse end, and extracted wiring moves it.
+X3   serious   The wait ramp was not run at ss and 125 C,   Not kept (X1).                                 ``make crossings``
+               ff and 1.62 V, or against the passives.
+X4   medium    Preamp development at ss_cold shrinks from   G at ss_cold ended a step with an undecided    ota1_step at ss_cold (3.37)
+               1.51 to about 1.2 ns.                        latch at -0.13 mV. Not kept.
+X5   serious   DONE time not shown at every corner.         Read for G and the kept circuit (3.37, 3.38).  row ota1_done_time
+X6   medium    Twelve samples cannot separate the two       Accepted; the kept circuit runs its 30         row input_offset
+               offset spreads.                              samples in CI.
+X7   medium    HOLD and WAIT could glitch on a slow ramp    Not kept (X1).
+               without hysteresis.
+X8   medium    The first comparison after reset waits for   Not kept (X1).
+               both ramps.
+X9   medium    A set input high through reset fires a      As W8: the latch outputs are low while RST     ``wakeup`` rows
+               pulse at the release of RST.                 is high.
+X10  medium    The slower set edge moves the step sizes.    As W7; the smallest finest step fell by 3 to   finest_step rows of both configurations
+                                                            12% from the N one-shot's shorter wiring.
+X11  low       Power-down margin (8.7 uA against 10 uA).    Read at ff_hot: 8.14 uA with the reset.        row power_down_current
+X12  low       Points left unclear (drawing, standalone     Not kept (X1).
+               loads, ramp kickback into VB_PRE).
+==== ========= ============================================ ============================================== ============================================

@@ -116,10 +116,10 @@ set lanes [list \
     PRN     $x_lane_pr ch1 ch4 \
     INP    -1.975  ch1 ch2 \
     INN     1.975  ch1 ch2 \
-    ENPB   -1.185  ch1 ch6 \
-    ENPB    1.185  ch1 ch6 \
-    EN_PRA -3.300  ch0 ch5 \
-    EN_PRA  3.300  ch0 ch5 \
+    EN_PRA -3.555  ch0 ch5 \
+    EN_PRA  3.555  ch0 ch5 \
+    ENPB   -4.345  ch1 ch6 \
+    ENPB    4.345  ch1 ch6 \
     EN_LTC  0.000  ch4 ch6 \
     XP     -1.900  ch5 ch7 \
     XN      1.900  ch5 ch7 \
@@ -127,6 +127,14 @@ set lanes [list \
     LN      2.600  ch5 ch7 \
     OUTP   -3.600  ch6 ch7 \
     OUTN    3.600  ch6 ch7 ]
+
+# Both input lanes span every input track, so they are equal in length, and
+# VDD shields flank them down past the second input row. The enable lines
+# switch after every decision, and any charge they couple unequally into the
+# inputs stays on the floating virtual ground.
+set inputs  {INP INN}
+set shields {-2.765 -1.185 1.185 2.765}
+
 set pairs {PRP PRN INP INN XP XN LP LN OUTP OUTN}
 
 # ---------------------------------------------------------------- device shape
@@ -308,13 +316,16 @@ foreach {net x first last} $lanes {
     set i1 [lsearch $chs $first]
     set i2 [lsearch $chs $last]
     set ys {}
+    set span [expr {$net in $inputs ? $inputs : $net}]
     foreach ch [lrange $chs $i1 $i2] {
         foreach key [array names track $ch,*] {
             lassign [split $key ,] - band name
-            if {[lindex [split $name ~] 0] ne $net} continue
+            set base_net [lindex [split $name ~] 0]
+            if {$base_net ni $span} continue
+            lappend ys $track($key)
+            if {$base_net ne $net} continue
             via2 $x $track($key)
             add_point $ch $band $name $x
-            lappend ys $track($key)
         }
     }
     set ys [lsort -real $ys]
@@ -322,9 +333,18 @@ foreach {net x first last} $lanes {
             [expr {$x + $lane_w / 2}] [expr {[lindex $ys end] + 0.165}]
 }
 
+# VDD shields
+foreach x $shields {
+    set ty $track(ch1,u,VDD)
+    via2 $x $ty
+    rect m3 [expr {$x - $lane_w / 2}] [expr {$base(r3) - 0.3}] \
+            [expr {$x + $lane_w / 2}] [expr {$ty + 0.165}]
+}
+
 # ---------------------------------------------------------------- supplies
 # Power tracks run out to the tap strips, and the preamp drain tracks span
-# the whole width on both sides to keep their loads equal.
+# the whole width on both sides to keep their loads equal. The two input
+# tracks of a channel span the same width.
 foreach key [array names track] {
     lassign [split $key ,] ch band net
     switch -- [lindex [split $net ~] 0] {
@@ -341,7 +361,12 @@ foreach key [array names track] {
 foreach key [array names points] {
     lassign [split $key ,] ch band net
     set xs [lsort -real $points($key)]
-    if {[lsearch $pairs $net] < 0} {
+    if {$net in $inputs} {
+        set both [concat $points($ch,$band,INP) $points($ch,$band,INN)]
+        set reach [expr {max(-[tcl::mathfunc::min {*}$both], [tcl::mathfunc::max {*}$both])}]
+        lappend xs -$reach $reach
+        set xs [lsort -real $xs]
+    } elseif {[lsearch $pairs $net] < 0} {
         set reach [expr {max(-[lindex $xs 0], [lindex $xs end])}]
         lappend xs -$reach $reach
         set xs [lsort -real $xs]
