@@ -2294,3 +2294,89 @@ of several millivolts after large steps remain at tt and ss_cold, so both
 rows stay listed. The median comparison periods at 1e-5 are 2.51, 3.97
 and 2.02 ns at tt, ss_cold and ff_hot, against 2.54, 3.99 and 2.04 ns for
 the previous drawing (3.30), so the ss_cold comparison is no longer.
+
+3.39 First integrator at the crossings with the shielded drawing
+----------------------------------------------------------------
+
+ota1_step was run once at each crossing corner of crossings/crossings.toml
+on the kept circuit of 3.38 (``signoff sim`` at the deck's 1e-5, drawn
+comparator extracted, six to eight runs sharing the machine). The figures
+are given in the following table as done_ns, residual_mv,
+wrong_decision_mv and done_drop_mv.
+
+=========================  ===================================  ============
+Crossing                   Figures                              Analysis (s)
+=========================  ===================================  ============
+ff, 1.62 V, 125 C, low     66.0 / 0.522 / 8.470 / +0.034        1282
+ss, 1.62 V, -40 C, low     125 (1) / 0.097 / 11.383 / +0.030    2147
+ff, 1.98 V, 125 C, high    45.3 / 0.575 / 0.359 / +0.149        1257
+=========================  ===================================  ============
+
+(1) two of the five steps ended without DONE1.
+
+The residual now meets its row at both fast crossings (0.884 and 0.924 mV
+with the previous drawing in 3.22), with 0.078 and 0.025 mV of margin. DONE1
+still misses 110 ns at the slow crossing, in two steps, and wrong
+decisions of 8.5 and 11.4 mV after large steps appear at the crossings at
+1.62 V, where the logic is slower against the pulses. The misses are
+listed in signoff/pending (corner_crossings). The other blocks' crossings
+of 3.22 were not rerun.
+
+3.40 Slow equalizer gate in the drawn comparator
+------------------------------------------------
+
+The wrong decisions of several millivolts after large steps were traced on
+the drawn comparator alone. A scratch deck drove the extracted comparator of
+the ota1_step run at tt (3.38) with its own Vg1, EN_PRA and EN_LTC from that
+run's record as sources, VB_PRE from an 8.5 uA PMOS diode as in
+benches/comparator_offset.sp, and reltol 1e-5. It decided as the whole OTA
+did, including a P at -5.11 mV after four P decisions of 12 to 81 mV. The
+preamp output difference at that latch edge read +3.77 mV. While EN_PRA was
+low between the two comparisons, PRP - PRN stayed between 40 and 47 mV,
+because ENPB, the gate of the NMOS equalizer, rose over about 0.6 ns and
+fell as slowly after EN_PRA rose. ENPB is driven by a minimum inverter
+(0.84 and 0.42 um) through the lanes that the shields moved out to
++-4.3 um, and the PMOS equalizer alone is weak at a preamp common mode of
+0.7 to 0.9 V. The preamp was therefore hardly equalized, and it carried the
+previous decision's sign into the next comparison.
+
+With the inverter's devices made 3.36 um (PMOS) and 1.68 um (NMOS) in a
+copy of the extracted netlist, the same replays decided the sign of Vg1 at
+-5.11 mV and at +3.46 mV after large steps at tt, and each decision came
+about 0.1 ns sooner. The wrong last decision of a staircase at +0.27 mV at
+tt stayed, and in the ff_hot replay (640 to 680 ns) a new wrong decision
+appeared at +0.84 mV, next to the one at -0.13 mV that both versions made.
+The replays are open loop, since a decision does not change the recorded
+Vg1, so they show the comparator's own error and not the staircase that
+would follow. A stronger equalizer drive is the next change of the drawn
+comparator, sized against its kick at ff_hot, with its offsets and the
+whole-OTA runs. It is not built in this landing.
+
+3.41 Common-mode step convergence and run time of the kept circuit
+------------------------------------------------------------------
+
+cm_step was run at 1e-4 at ss_cold and ff_hot on the kept circuit of 3.38
+(``signoff sim`` of a scratch copy, five to eight runs sharing the machine),
+against the deck's 3e-4 in the clean-clone run of the README. The figures
+are given in the following table.
+
+=========  ======  ==========  ===========  ============
+Corner     reltol  cm_kick_mv  cm_error_mv  Analysis (s)
+=========  ======  ==========  ===========  ============
+ss_cold    3e-4    255.6       30.33        835
+ss_cold    1e-4    255.8       25.40        1768
+ff_hot     3e-4    313.4       15.98        559
+ff_hot     1e-4    313.4       15.13        1075
+=========  ======  ==========  ===========  ============
+
+At ff_hot the figure moved by 0.85 mV, within a tenth of its margin
+(3.4 mV), so it is converged there. At ss_cold it moved by 4.9 mV against a
+tenth of its margin of 2.0 mV, so it is not, and tt was not rerun at 1e-4
+on this circuit (19.36 mV at 3e-4). cm_stability is met at every corner at
+both tolerances. The item stays listed (cm_step_convergence).
+
+The clean-clone ``.ci/run`` of the README ran from 12:24:57 to 13:09:17,
+44.3 minutes, with at most eight simulations at once. The whole core's
+runs took 42.6 minutes from the first start to the last end, 17,641 s of
+analysis over 55 runs, and the longest run was ota1_step at ss_cold
+(2097 s).

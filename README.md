@@ -116,108 +116,100 @@ extracted core, and none from a model. Each deck carries its own reltol
 notes 3.19).
 
 The results are given in the following table, from the clean-clone run
-started at 08:22 on the day of this landing (a fresh clone in a mktemp
-folder, an empty HOME, the machine otherwise idle). Every figure of a row
-that it shares with the clean-clone runs that this table gave before agrees
-with them to the printed digits, except cm_stability, whose deck no longer
-sets device bypass.
+started at 12:24:57 on the day of this landing (a fresh clone in a mktemp
+folder, an empty HOME, the machine otherwise idle), with the comparator
+drawn with VDD shields beside its input lanes and the pulse drivers'
+one-shots cleared by reset.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ota1_done_time | ≤ 110 | ns | 82.8 | 125 (1 of 5 steps without DONE) | 43.6 | missed at ss_cold |
-| ota1_residual | ≤ 0.6 | mV | 0.520 | 0.303 | 0.560 | met |
-| dc_reconstruction | ≤ 6 | mV | 0.39 | 2.94 | 0.32 | met |
-| main_dc_every_corner | ≤ 6 | mV | 0.02 | 0.05 | 0.15 | met |
+| ota1_done_time | ≤ 110 | ns | 68.7 | 125 (1 of 5 steps without DONE) | 51.0 | missed at ss_cold |
+| ota1_residual | ≤ 0.6 | mV | 0.250 | 0.083 | 0.461 | met |
+| dc_reconstruction | ≤ 6 | mV | 0.10 | 0.08 | 0.16 | met |
+| main_dc_every_corner | ≤ 6 | mV | 0.32 | 1.17 | 0.20 | met |
 | main_sine_typical | ≤ 6 | mV | 0.31 | | | met |
-| input_offset (3σ of 30 samples) | ±24 | mV | -15.7 | | | met |
-| power | ≤ 0.8 | mW | 0.321 | | | met |
-| power_down_current | ≤ 10 | µA | 0.088 | 0.066 | 8.66 | met |
-| cm_stability | ≤ 50 | mV | 18.3 | 18.6 | 18.7 | met |
-| ota1_wrong_decision | ≤ 0.1 | mV | 49.4 | 6.54 | 1.11 | missed, listed |
-| ota1_done_drop | ±0.05 | mV | -0.465 | -0.374 | -0.551 | missed, listed |
-| second_integrator_dc | ≤ 30 | mV | 9.4 | 7.5 | 5.9 | met |
-| second_integrator_neg | ≤ 30 | mV | 11.0 | 8.9 | 10.0 | met |
+| input_offset (3σ of 30 samples) | ±24 | mV | -16.4 | | | met |
+| power | ≤ 0.8 | mW | 0.304 | | | met |
+| power_down_current | ≤ 10 | µA | 0.087 | 0.066 | 8.14 | met |
+| cm_stability | ≤ 50 | mV | 19.4 | 30.3 | 16.0 | met |
+| ota1_wrong_decision | ≤ 0.1 | mV | 5.11 | 5.97 | 0.43 | missed, listed |
+| ota1_done_drop | ±0.05 | mV | +0.050 | +0.047 | +0.154 | missed at tt and ff_hot, listed |
+| second_integrator_dc | ≤ 30 | mV | 7.6 | 7.1 | 6.5 | met |
+| second_integrator_neg | ≤ 30 | mV | 7.9 | 7.8 | 5.9 | met |
 | loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
 | loop_decisions_neg | 0 | | 0 | 0 | 0 | met |
-| finest_step_direction | ≥ 0.1 | mV | 0.223 | 0.291 | 0.169 | met |
-| finest_step_size | ≤ 0.35 | mV | 0.238 | 0.315 | 0.181 | met |
+| finest_step_direction | ≥ 0.1 | mV | 0.224 | 0.294 | 0.171 | met |
+| finest_step_size | ≤ 0.35 | mV | 0.239 | 0.318 | 0.183 | met |
 | finest_step_dumped | ≤ 10 | % | 6.4 | 7.6 | 6.4 | met |
-| wake_cm_first | 0.8 to 1.0 | V | 0.869 | 0.871 | 0.925 | met |
-| wake_cm_second | 0.8 to 1.0 | V | 0.853 | 0.867 | 0.837 | met |
-| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.586 | 0.587 | 0.634 | met |
-| wake_cm_first_preset_high | 0.8 to 1.0 | V | 0.874 | 0.871 | 0.914 | met |
-| wake_cm_second_preset_high | 0.8 to 1.0 | V | 0.852 | 0.873 | 0.844 | met |
-| wake_cm_virtual_ground_preset_high | 0.55 to 0.65 | V | 0.591 | 0.583 | 0.627 | met |
-| comparator_offset (comparator.toml, extracted) | ±0.15 | mV | -0.050 | -0.047 | -0.057 | met |
-| finest_step_extracted (pulse_driver4.toml) | ≥ 0.1 | mV | 0.181 | 0.244 | 0.157 | met |
-| finest_step_vbn_shift (pulse_driver4.toml) | ≥ 0.1 | mV | 0.124 | 0.167 | 0.114 | met |
-| finest_step_vbn_shift_size (pulse_driver4.toml) | ≤ 0.35 | mV | 0.261 | 0.378 | 0.224 | missed at ss_cold |
+| wake_cm_first | 0.8 to 1.0 | V | 0.886 | 0.866 | 0.916 | met |
+| wake_cm_second | 0.8 to 1.0 | V | 0.853 | 0.878 | 0.846 | met |
+| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.598 | 0.577 | 0.627 | met |
+| wake_cm_first_preset_high | 0.8 to 1.0 | V | 0.870 | 0.874 | 0.922 | met |
+| wake_cm_second_preset_high | 0.8 to 1.0 | V | 0.854 | 0.871 | 0.850 | met |
+| wake_cm_virtual_ground_preset_high | 0.55 to 0.65 | V | 0.585 | 0.584 | 0.630 | met |
+| comparator_offset (comparator.toml, extracted) | ±0.15 | mV | -0.091 | -0.076 | -0.090 | met |
+| finest_step_extracted (pulse_driver4.toml) | ≥ 0.1 | mV | 0.161 | 0.215 | 0.145 | met |
+| finest_step_vbn_shift (pulse_driver4.toml) | ≥ 0.1 | mV | 0.114 | 0.147 | 0.111 | met |
+| finest_step_vbn_shift_size (pulse_driver4.toml) | ≤ 0.35 | mV | 0.259 | 0.371 | 0.214 | missed at ss_cold |
 
-At ss_cold DONE1 is missed in 7 of 16 integrations of modulator_dc, and the
-reconstruction still holds, because it uses the charge left on Ci1. Its
-3e-4 figure is not converged there (2.94 mV against 0.13 mV at 1e-4 in
-design notes 3.16), and the row is met at both tolerances. The
+At ss_cold DONE1 is missed in 4 of 16 integrations of modulator_dc and 3 of
+16 of modulator_neg, and the reconstruction still holds, because it uses
+the charge left on Ci1. The
 finest_step_vbn_shift rows move VBN_CM 45 mV either side of VREF_CM on the
 extracted driver (review case T3, design notes 3.20), and the ss_cold miss
-is listed in signoff/pending. cm_step runs without device bypass, which
-had moved its ss_cold and ff_hot figures by up to 10 mV (design notes 3.19),
-and its ss_cold and ff_hot figures are not shown converged against 1e-4
-(signoff/pending, cm_step_convergence). The planted circuit fault (bias replica diode ten times too wide) is
-caught by finest_step_direction.
+is listed in signoff/pending. cm_step runs without device bypass, and its
+ss_cold figure is not converged against 1e-4 (design notes 3.41,
+signoff/pending, cm_step_convergence). The planted circuit fault (bias
+replica diode ten times too wide) is caught by finest_step_direction.
 
 At ss_cold the sweep of kick sizes of review case T1 (`make kick-sweep`,
 outside CI) left 13 of 30 kicks without DONE1 and 9 of the other 17 above
-110 ns (design notes 3.27). Every ota1_step residual of the extracted
-comparator is negative: when the preamp is equalized for the last time,
-its enable lines put about -0.41 mV on the floating virtual ground at tt
-(scratch ota1_step runs at reltol 1e-4, extracted comparator against its
-schematic),
-from couplings of EN_PRA and ENPB to INN 0.12 and 0.24 fF larger than
-to INP in the drawn comparator (design notes 3.28). ota1_done_drop reads
-this drop, and ota1_wrong_decision the decisions of the wrong sign that
-the drawn preamp makes when it has not followed Vg1 (design notes 3.30).
-A drawing with VDD shields cancels the enable-line charge and passes
-signoff/comparator.toml, and a settle timer cut the wrong decisions at
-ff_hot, but neither is kept in this landing: the timer's controller left a
-one-shot of each driver set through power-down (20.7 uA at ff_hot), and the
-shielded drawing was not run at the deck's tolerance with the offset
-samples (design notes 3.29 to 3.34).
+110 ns (design notes 3.27). The drawn comparator has VDD shields beside its
+input lanes, so its enable lines put equal charge on both inputs (+0.0036
+fC against -0.22 fC before, design notes 3.29), and the one-shot latches of
+both pulse drivers are cleared by the integrator reset (design notes 3.36).
+ota1_done_drop reads the move of Vg1 from the last decision to DONE1, and
+ota1_wrong_decision the decisions of the wrong sign, which remain after
+large steps and after the kick at the end of each driver pulse. A preamp
+hold-off with a latch wait brought the ff_hot figure to 0.110 mV, but an
+analog timer in the OTA control departs from the specification, so it is
+not kept (design notes 3.37, design review section 6).
 
 The preset_high rows start the CMFB sink bias at VDD instead of at ground
-(design notes 3.24). At the crossing corners, outside CI, ota1_step misses
-its residual row at both fast crossings (0.884 and 0.924 mV) and DONE1 at
-the slow one, and cm_step meets its row at all three (design notes 3.22).
+(design notes 3.24). At the crossing corners, outside CI, ota1_step meets
+its residual row at all three and misses DONE1 at the slow one (design
+notes 3.39), and cm_step meets its row at all three (design notes 3.22,
+not rerun with the shielded drawing).
 
 The analysis time of each run is given in seconds in the following table,
-from the run started at 08:22, made with `python3 tools/run_times.py
+from the run started at 12:24:57, made with `python3 tools/run_times.py
 build/signoff/dolstep` in its clone. Sharing is the mean number of
 simulations in progress over the run's life, itself included.
 
 | Bench | reltol | tt | ss_cold | ff_hot | Sharing |
 |---|---|---|---|---|---|
-| ota1_step | 1e-5 | 1764 | 2150 | 1086 | 8.0 |
-| offset (each of 30) | 3e-4 | 82 to 137 | | | |
-| modulator_dc | 3e-4, bypass | 1076 | 1239 | 618 | 8.0 |
-| modulator_neg | 3e-4, bypass | 962 | 1068 | 718 | 8.0 |
-| modulator_sine, 18 integrations | 3e-4, bypass | 1414 | | | 7.8 |
-| wakeup, sink bias at ground | 1e-3 | 302 | 329 | 225 | 8.0 |
-| wakeup, sink bias at VDD | 1e-3 | 343 | 300 | 245 | 7.1 to 7.3 |
-| cm_step | 3e-4 | 910 | 1057 | 572 | 4.8 to 7.1 |
-| finest_step | 1e-5 | 13 | 12 | 14 | 8.0 |
+| ota1_step | 1e-5 | 1426 | 2097 | 1041 | 8.0 |
+| offset (each of 30) | 3e-4 | 63 to 117 | | | 8.0 |
+| modulator_dc | 3e-4, bypass | 989 | 1161 | 671 | 8.0 |
+| modulator_neg | 3e-4, bypass | 861 | 1171 | 612 | 8.0 |
+| modulator_sine, 18 integrations | 3e-4, bypass | 1171 | | | 8.0 |
+| wakeup, sink bias at ground | 1e-3 | 235 | 269 | 198 | 8.0 |
+| wakeup, sink bias at VDD | 1e-3 | 263 | 269 | 226 | 7.1 to 7.6 |
+| cm_step | 3e-4 | 695 | 835 | 559 | 5.0 to 6.7 |
+| finest_step | 1e-5 | 13 | 14 | 18 | 8.0 |
 
 The total over the 55 runs of signoff/dolstep.toml (the fault's reruns of
-finest_step included) is 19,504 s, and the longest single run is ota1_step
-at ss_cold (2150 s). `.ci/run` took 49.5 minutes from start to end (08:22:19
-to 09:11:51), of which the whole core's runs took 48.2 minutes and the two
+finest_step included) is 17,641 s, and the longest single run is ota1_step
+at ss_cold (2097 s). `.ci/run` took 44.3 minutes from start to end (12:24:57
+to 13:09:17), of which the whole core's runs took 42.6 minutes and the two
 drawn cells about a minute before them. At most eight simulations ran at
-once. With 14 at once the same benches took two to three times as long each
-(the previous table gave 3107 s for ota1_step at ff_hot). The CI machine ran
-about a tenth slower than this one, so the run should take about 55 minutes
-there, which leaves about 65 minutes of the 120-minute landing limit for
-the next stage. The 85-minute budget is met. ota1_step stays at 1e-5
-(design notes 3.31) and is the longest run, and cm_step, which starts after
-the offset samples and the wake-up runs, ends last. The specification aims
-CI at 30 minutes, so the run time stays listed (signoff/pending, ci_time).
+once. The CI machine ran about a tenth slower than this one, so the run
+should take about 49 minutes there, which leaves about 71 minutes of the
+120-minute landing limit for the next stage. The 85-minute budget is met.
+ota1_step stays at 1e-5 (design notes 3.38) and is the longest run, and
+cm_step, which starts after the offset samples and the wake-up runs, ends
+last. The specification aims CI at 30 minutes, so the run time stays
+listed (signoff/pending, ci_time).
 
 ## 4. Set-up and use
 
