@@ -2348,9 +2348,36 @@ tt stayed, and in the ff_hot replay (640 to 680 ns) a new wrong decision
 appeared at +0.84 mV, next to the one at -0.13 mV that both versions made.
 The replays are open loop, since a decision does not change the recorded
 Vg1, so they show the comparator's own error and not the staircase that
-would follow. A stronger equalizer drive is the next change of the drawn
-comparator, sized against its kick at ff_hot, with its offsets and the
-whole-OTA runs. It is not built in this landing.
+would follow.
+
+The replays were then run on six cases, each from the ota1_step record of
+3.38 at its corner, on the extracted netlist as drawn and on copies with
+the inverter's devices two (x2) and four (x4) times as wide, with or
+without LVT equalizer devices (NMOS 1.68 / 0.15 um, PMOS 3.36 / 0.35 um).
+The wrong decisions of each are given in the following table as the Vg1
+of each wrong decision in mV. The last column is a wrong decision of the
+whole OTA at -0.51 mV that the replay of the drawn netlist does not make.
+
+=====================  ==============  ===========  ==================  ============  ============
+Copy                   tt, two large   tt, last     ff_hot, 625 to      ss_cold,      ss_cold,
+                       steps           decision     680 ns              large step    -0.51 mV
+=====================  ==============  ===========  ==================  ============  ============
+As drawn               -5.11, +3.46    +0.27        +0.42, -0.13        +5.94         none
+x2                     none            +0.27        +0.42, -0.13        +5.94         none
+x4                     none            +0.27        +0.42, +0.84, -0.13 +5.94         -0.51
+x4, NMOS 1.68 um       none            +0.27        +0.84, -0.13        +5.94         -0.51
+x2, LVT, drawn widths  none            +0.27        +0.84, -0.13        none          none
+x2, LVT, wider         none            +0.27        -0.13               none          none
+=====================  ==============  ===========  ==================  ============  ============
+
+At ss_cold, 1.62 V and -40 C the preamp's common mode sits at about 0.9 V,
+where the standard-threshold equalizer hardly conducts even with ENPB at
+VDD. With x4 and the NMOS at 1.68 um, the preamp difference still fell only
+from -66 to -35 mV over the 1.2 ns of EN_PRA low. The LVT equalizer with
+x2 removed every wrong decision after a large step in these replays and the
++0.42 mV one at ff_hot, and left +0.27 mV at tt and -0.13 mV at ff_hot.
+That version is the one to draw next, with its offsets and the whole-OTA
+runs at every corner. It is not built in this landing.
 
 3.41 Common-mode step convergence and run time of the kept circuit
 ------------------------------------------------------------------
