@@ -2376,8 +2376,7 @@ VDD. With x4 and the NMOS at 1.68 um, the preamp difference still fell only
 from -66 to -35 mV over the 1.2 ns of EN_PRA low. The LVT equalizer with
 x2 removed every wrong decision after a large step in these replays and the
 +0.42 mV one at ff_hot, and left +0.27 mV at tt and -0.13 mV at ff_hot.
-That version is the one to draw next, with its offsets and the whole-OTA
-runs at every corner. It is not built in this landing.
+That version is drawn in 3.42.
 
 3.41 Common-mode step convergence and run time of the kept circuit
 ------------------------------------------------------------------
@@ -2407,3 +2406,44 @@ The clean-clone ``.ci/run`` of the README ran from 12:24:57 to 13:09:17,
 runs took 42.6 minutes from the first start to the last end, 17,641 s of
 analysis over 55 runs, and the longest run was ota1_step at ss_cold
 (2097 s).
+
+3.42 Stronger equalizer drive and LVT equalizer, drawn
+------------------------------------------------------
+
+The last version of 3.40 was drawn. The ENPB inverter's devices are twice
+as wide (PMOS 1.68 um, drawn as two 0.84 um halves, NMOS 0.84 um), and the
+equalizer devices are LVT, the NMOS 1.68 / 0.15 um and the PMOS
+3.36 / 0.35 um (the kit's shortest LVT PMOS). ``signoff run -j 3
+signoff/comparator.toml`` on a scratch clone passed DRC and LVS, caught the
+planted via fault, and read comparator_offset at -0.089, -0.065 and
+-0.128 mV at tt, ss_cold and ff_hot (-0.091, -0.076 and -0.090 mV before),
+within the 0.15 mV row. ota1_step was run at both tolerances at each corner
+(``signoff sim`` of scratch copies, drawn comparator extracted, driver
+schematic, seven to eight runs sharing the machine). The figures are given
+in the following table.
+
+=========  ======  =======  ===========  ======  =================  ============  ============
+Corner     reltol  done_ns  residual_mv  Missed  wrong_decision_mv  done_drop_mv  Analysis (s)
+=========  ======  =======  ===========  ======  =================  ============  ============
+tt         1e-4    60.6     0.754        0       0.579              -0.029        428
+tt         1e-5    47.1     0.219        0       0.210              +0.036        1010
+ss_cold    1e-4    93.6     0.332        0       2.532              +0.027        491
+ss_cold    1e-5    87.9     0.356        0       2.483              +0.032        1115
+ff_hot     1e-4    39.7     0.424        0       0.455              +0.187        367
+ff_hot     1e-5    44.5     0.508        0       0.439              +0.184        929
+=========  ======  =======  ===========  ======  =================  ============  ============
+
+The preamp is now equalized within each EN_PRA low, so the comparisons are
+shorter and no decision after a large step takes the previous sign at tt.
+Every step reaches DONE1 within 110 ns at every corner at 1e-5, so
+ota1_done_time is met, for the first time at ss_cold. The residual is
+still not converged at 1e-4 (tt moved by 0.54 mV and misses its row at
+1e-4), so the deck stays at 1e-5, where ota1_residual is met at every
+corner, with 0.092 mV of margin at ff_hot, short of the 0.1 mV aimed at.
+done_drop_mv is within its row at tt and ss_cold and not at ff_hot, and
+wrong decisions of 0.21 to 2.48 mV remain, so both rows stay listed. Twelve
+mismatch samples of the offset bench at tt spread with a sigma of 6.34 mV
+(5.21 mV for the same samples before), and 3 sigma reached -21.35 mV
+against the 24 mV row. The offset samples of CI and the crossings were not
+run before the clean-clone run of the README, and the crossings are not run
+with this version.

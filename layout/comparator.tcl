@@ -59,11 +59,11 @@ set wells {ch3 ch6}
 # device: name type x w l nf strips (left to right) gate
 set rows {
     r1 {
-        MENPP_L pfet_01v8     -5.50 0.42 0.15 1 {VDD ENPB}    EN_PRA
+        MENPP_L pfet_01v8     -5.50 0.84 0.15 1 {VDD ENPB}    EN_PRA
         MTAIL_L pfet_01v8     -3.00 1.50 1.00 2 {CS VDD CS}   VB
-        MEQP    pfet_01v8      0.00 1.68 0.15 1 {PRP PRN}     EN_PRA
+        MEQP    pfet_01v8_lvt  0.00 3.36 0.35 1 {PRP PRN}     EN_PRA
         MTAIL_R pfet_01v8      3.00 1.50 1.00 2 {CS VDD CS}   VB
-        MENPP_R pfet_01v8      5.50 0.42 0.15 1 {ENPB VDD}    EN_PRA
+        MENPP_R pfet_01v8      5.50 0.84 0.15 1 {ENPB VDD}    EN_PRA
     }
     r2 {
         XQ1 pfet_01v8_lvt 0.00 4.00 0.50 10
@@ -78,7 +78,7 @@ set rows {
     r4 {
         MLDP    nfet_01v8     -5.60 2.00 2.00 1 {VSS PRP}     PRP
         MXP     nfet_01v8     -2.60 1.00 2.00 1 {PRP VSS}     PRN
-        MEQN    nfet_01v8      0.00 0.84 0.15 1 {PRP PRN}     ENPB
+        MEQN    nfet_01v8_lvt  0.00 1.68 0.15 1 {PRP PRN}     ENPB
         MXN     nfet_01v8      2.60 1.00 2.00 1 {VSS PRN}     PRP
         MLDN    nfet_01v8      5.60 2.00 2.00 1 {PRN VSS}     PRN
     }
@@ -91,7 +91,7 @@ set rows {
     r6 {
         MBNP    nfet_01v8     -3.00 1.00 0.15 1 {OUTP VSS}    LP
         MLCNP   nfet_01v8     -1.50 2.00 0.15 1 {LP XP}       LN
-        MENPN   nfet_01v8      0.00 0.42 0.15 1 {ENPB VSS}    EN_PRA
+        MENPN   nfet_01v8      0.00 0.84 0.15 1 {ENPB VSS}    EN_PRA
         MLCNN   nfet_01v8      1.50 2.00 0.15 1 {XN LN}       LP
         MBNN    nfet_01v8      3.00 1.00 0.15 1 {VSS OUTN}    LN
     }

@@ -224,14 +224,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 850 560 0 0 {name=MXP W=1 L=2 nf=1 mult=1 ad="'W*
 T {half the diode, raises the gain} 880 594 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 560 0 0 {name=MLDP W=2 L=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {diode load, 4 um2 for matching, CM 0.84 V} 1080 594 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=MEQN W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {equalizer, clears the last decision} 1330 514 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 480 2 0 {name=MEQP W=1.68 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {equalizer, clears the last decision} 1590 435 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 400 0 0 {name=MENPP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 480 0 0 {name=MEQN W=1.68 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LVT equalizer, on at a 0.9 V common mode} 1330 514 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 480 2 0 {name=MEQP W=3.36 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT equalizer, on at a 0.9 V common mode} 1590 435 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 400 0 0 {name=MENPP W=1.68 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {twice the NMOS for equal edges} 1790 434 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 560 0 0 {name=MENPN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum, drives one switch gate} 1790 594 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 560 0 0 {name=MENPN W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives ENPB along the shielded lanes} 1790 594 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 120 0 1 {name=MRXP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {precharge, clears the tail nodes} 2010 154 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 120 0 0 {name=MRLP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
