@@ -2098,7 +2098,7 @@ in the project's history. The open items are listed in signoff/pending
 
 ``.ci/run`` now runs the two drawn cells' configurations first, side by
 side with four slots each, and then the whole core with eight, so at most
-eight simulations run at once. The clean-clone run of the README took 49.5
+eight simulations run at once. The clean-clone run of that landing took 49.5
 minutes, against 104 to 109 minutes with 14 simulations on the 8 cores.
 Each whole-core run took a third to a half of its earlier analysis time
 with the same figures (ota1_step at ff_hot 1086 s against 3107 s,
@@ -2286,7 +2286,7 @@ but one step more ends without DONE1 at 1e-5. The figures are therefore not
 converged at 1e-4, and the deck stays at 1e-5. done_ns meets its row at tt
 and ff_hot at both tolerances. At 1e-5, ota1_residual is met at every corner
 with at least 0.139 mV of margin (ff_hot). Against the previous drawing in
-the clean-clone run of the README (1e-5), the worst wrong decision fell
+the clean-clone run of the landing before (1e-5), the worst wrong decision fell
 from 49.4, 6.54 and 1.11 mV to 5.11, 5.97 and 0.43 mV, and the drop from
 -0.465, -0.374 and -0.551 mV to +0.050, +0.047 and +0.154 mV. The drop is
 within its row at ss_cold only (tt is 0.0001 mV over), and wrong decisions
@@ -2383,7 +2383,7 @@ That version is drawn in 3.42.
 
 cm_step was run at 1e-4 at ss_cold and ff_hot on the kept circuit of 3.38
 (``signoff sim`` of a scratch copy, five to eight runs sharing the machine),
-against the deck's 3e-4 in the clean-clone run of the README. The figures
+against the deck's 3e-4 in the clean-clone run of that circuit (12:24:57). The figures
 are given in the following table.
 
 =========  ======  ==========  ===========  ============
@@ -2401,7 +2401,7 @@ tenth of its margin of 2.0 mV, so it is not, and tt was not rerun at 1e-4
 on this circuit (19.36 mV at 3e-4). cm_stability is met at every corner at
 both tolerances. The item stays listed (cm_step_convergence).
 
-The clean-clone ``.ci/run`` of the README ran from 12:24:57 to 13:09:17,
+A clean-clone ``.ci/run`` of that circuit ran from 12:24:57 to 13:09:17,
 44.3 minutes, with at most eight simulations at once. The whole core's
 runs took 42.6 minutes from the first start to the last end, 17,641 s of
 analysis over 55 runs, and the longest run was ota1_step at ss_cold
@@ -2444,6 +2444,15 @@ done_drop_mv is within its row at tt and ss_cold and not at ff_hot, and
 wrong decisions of 0.21 to 2.48 mV remain, so both rows stay listed. Twelve
 mismatch samples of the offset bench at tt spread with a sigma of 6.34 mV
 (5.21 mV for the same samples before), and 3 sigma reached -21.35 mV
-against the 24 mV row. The offset samples of CI and the crossings were not
-run before the clean-clone run of the README, and the crossings are not run
-with this version.
+against the 24 mV row. The crossings are not run with this version.
+
+The clean-clone ``.ci/run`` of the README (13:36:12 to 14:05:49, 29.6
+minutes, at most eight simulations at once) met every row met before and
+ota1_done_time. Its 30 offset samples spread with a sigma of 7.12 mV
+(5.01 mV before the change), and 3 sigma reached -22.51 mV, so
+input_offset keeps 1.5 mV of margin where it had 7.6 mV. The cause of the
+wider spread was not traced. Every integration of modulator_dc and
+modulator_neg reached DONE1 at every corner (4 and 3 of 16 missed at
+ss_cold before), the latest at 104.3 ns. The shorter comparisons cut the
+analysis time of every transistor run, to 11,315 s over the 55 runs
+against 17,641 s (3.41), and ota1_step at ss_cold to 981 s from 2097 s.

@@ -159,15 +159,16 @@ Case Severity  Failing case                                 Fix or reason for no
 ==== ========= ============================================ ============================================== ============================================
 Q1   serious   The drawn enable lines put -0.22 fC on the   Drawn and kept. VDD shields, moved enable      ``comparator_offset`` in
                floating virtual ground at every DONE1,      lanes, equal input lanes and tracks: +0.0036   signoff/comparator.toml at every corner;
-               -0.41 mV against a 0.16 to 0.3 mV finest     fC (design notes 3.29). The drop reads         row ota1_done_drop, missed at tt and ff_hot
-               step.                                        +0.050, +0.047 and +0.154 mV (3.38).           and listed
+               -0.41 mV against a 0.16 to 0.3 mV finest     fC (design notes 3.29). The drop reads         row ota1_done_drop, missed at ff_hot and
+               step.                                        +0.036, +0.032 and +0.184 mV (3.42).           listed
 Q2   serious   At ff_hot the latch fires 0.73 ns after the  Tried, not kept. The settle timer, and later   row ota1_wrong_decision, missed at every
                preamp release while Vg1 recovers from a     a preamp hold-off with a latch wait, cut the   corner and listed
                pulse, and decides the wrong sign at up to   ff_hot figure to 0.33 and 0.110 mV, but an
                0.87 mV; at tt decisions of the wrong sign   analog timer in the OTA control departs from
-               follow large steps.                          the specification (section 6, X1). The kept
-                                                            circuit reads 5.11, 5.97 and 0.43 mV (design
-                                                            notes 3.30, 3.37, 3.38).
+               follow large steps.                          the specification (section 6, X1). With the
+                                                            LVT equalizer the kept circuit reads 0.21,
+                                                            2.48 and 0.44 mV (design notes 3.30, 3.37,
+                                                            3.40, 3.42).
 Q3   serious   CI past its landing limit (104 to 119        ``.ci/run`` keeps 8 simulations at once (the   clean-clone ``.ci/run`` time in the README;
                minutes) through 14 simulations on 8 cores   drawn cells first, then the whole core).       ci_time stays listed against the
                and the 1e-5 deck of ota1_step.              ota1_step stays at 1e-5, because its figures   30 minutes that the specification aims at
@@ -175,10 +176,10 @@ Q3   serious   CI past its landing limit (104 to 119        ``.ci/run`` keeps 8 
 Q4   medium    cm_step met on figures that moved by up to   Device bypass removed from the deck, 3e-4      row cm_stability at every corner
                10 mV with device bypass, which is not       kept (design notes 3.32).
                converged.
-Q5   serious   DONE1 came at 105 ns at tt and at 118 and    Not fixed. The row stays listed after its      ota1_done_time, listed in signoff/pending
-               123 ns at points beyond ss_cold in 16-cycle  three recorded attempts (design notes 3.13,
-               modulator runs, so the first OTA is short    3.25, 3.27).
-               of 110 ns beyond ss_cold.
+Q5   serious   DONE1 came at 105 ns at tt and at 118 and    Fixed at the nominal corners. With the LVT     row ota1_done_time; DONE1 counts of
+               123 ns at points beyond ss_cold in 16-cycle  equalizer every step and every modulator       modulator_dc and modulator_neg; the
+               modulator runs, so the first OTA is short    integration reaches DONE1, at 87.9 ns and      crossings are not rerun
+               of 110 ns beyond ss_cold.                    104.3 ns at ss_cold (design notes 3.42).
 Q6   serious   A one-shot latch of each pulse driver came   Fixed. Every one-shot latch of both drivers    ``wakeup`` pd_current_ua at ff_hot; DRC, LVS
                out of the initial solution set and stayed   is cleared by the integrator reset, in the     and finest_step of signoff/pulse_driver4.toml
                on through power-down at ff_hot, 20.7 uA     schematics and the drawn pulse_driver4
@@ -199,10 +200,10 @@ shields' new input capacitance and load balance, and found them to hold.
 ==== ========= ============================================ ============================================== ============================================
 Case Severity  Failing case                                 Fix or reason for none                         Covered by
 ==== ========= ============================================ ============================================== ============================================
-V1   serious   A full-scale step needs at least 28          Not fixed; the count is set by the step        ota1_done_time at ss_cold, listed
-               comparisons, 112 ns or more at 4.0 ns each   ratios and the ss_cold comparison time, which
-               at ss_cold, before any wrong decision adds   the timer must not lengthen. Same cause as
-               ten more.                                    case T1 and Q5.
+V1   serious   A full-scale step needs at least 28          Fixed by a shorter comparison. The LVT         ota1_done_time at ss_cold, met
+               comparisons, 112 ns or more at 4.0 ns each   equalizer clears the preamp in each EN_PRA
+               at ss_cold, before any wrong decision adds   low, and the full-scale step ends at 87.9 ns
+               ten more.                                    at ss_cold (design notes 3.42).
 V2   serious   A single-pole preamp that saw a dip keeps a  Not fixed. The reviewed fix keeps the preamp   row ota1_wrong_decision at ff_hot, listed
                term that decays as e^(-t/tau), so the       equalized until a timer started at the end of
                wrong-sign band only falls as                the driver pulse expires, and lets the logic

@@ -116,100 +116,107 @@ extracted core, and none from a model. Each deck carries its own reltol
 notes 3.19).
 
 The results are given in the following table, from the clean-clone run
-started at 12:24:57 on the day of this landing (a fresh clone in a mktemp
+started at 13:36:12 on the day of this landing (a fresh clone in a mktemp
 folder, an empty HOME, the machine otherwise idle), with the comparator
-drawn with VDD shields beside its input lanes and the pulse drivers'
-one-shots cleared by reset.
+drawn with VDD shields beside its input lanes and an LVT equalizer, and
+the pulse drivers' one-shots cleared by reset.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ota1_done_time | ≤ 110 | ns | 68.7 | 125 (1 of 5 steps without DONE) | 51.0 | missed at ss_cold |
-| ota1_residual | ≤ 0.6 | mV | 0.250 | 0.083 | 0.461 | met |
-| dc_reconstruction | ≤ 6 | mV | 0.10 | 0.08 | 0.16 | met |
-| main_dc_every_corner | ≤ 6 | mV | 0.32 | 1.17 | 0.20 | met |
-| main_sine_typical | ≤ 6 | mV | 0.31 | | | met |
-| input_offset (3σ of 30 samples) | ±24 | mV | -16.4 | | | met |
-| power | ≤ 0.8 | mW | 0.304 | | | met |
+| ota1_done_time | ≤ 110 | ns | 47.1 | 87.9 | 44.5 | met |
+| ota1_residual | ≤ 0.6 | mV | 0.219 | 0.356 | 0.508 | met |
+| dc_reconstruction | ≤ 6 | mV | 0.22 | 0.22 | 0.004 | met |
+| main_dc_every_corner | ≤ 6 | mV | 0.23 | 0.20 | 0.14 | met |
+| main_sine_typical | ≤ 6 | mV | 0.37 | | | met |
+| input_offset (3σ of 30 samples) | ±24 | mV | -22.5 | | | met |
+| power | ≤ 0.8 | mW | 0.244 | | | met |
 | power_down_current | ≤ 10 | µA | 0.087 | 0.066 | 8.14 | met |
-| cm_stability | ≤ 50 | mV | 19.4 | 30.3 | 16.0 | met |
-| ota1_wrong_decision | ≤ 0.1 | mV | 5.11 | 5.97 | 0.43 | missed, listed |
-| ota1_done_drop | ±0.05 | mV | +0.050 | +0.047 | +0.154 | missed at tt and ff_hot, listed |
-| second_integrator_dc | ≤ 30 | mV | 7.6 | 7.1 | 6.5 | met |
-| second_integrator_neg | ≤ 30 | mV | 7.9 | 7.8 | 5.9 | met |
+| cm_stability | ≤ 50 | mV | 5.6 | 18.7 | 15.8 | met |
+| ota1_wrong_decision | ≤ 0.1 | mV | 0.21 | 2.48 | 0.44 | missed, listed |
+| ota1_done_drop | ±0.05 | mV | +0.036 | +0.032 | +0.184 | missed at ff_hot, listed |
+| second_integrator_dc | ≤ 30 | mV | 6.2 | 5.8 | 4.8 | met |
+| second_integrator_neg | ≤ 30 | mV | 7.4 | 5.6 | 7.2 | met |
 | loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
 | loop_decisions_neg | 0 | | 0 | 0 | 0 | met |
 | finest_step_direction | ≥ 0.1 | mV | 0.224 | 0.294 | 0.171 | met |
 | finest_step_size | ≤ 0.35 | mV | 0.239 | 0.318 | 0.183 | met |
 | finest_step_dumped | ≤ 10 | % | 6.4 | 7.6 | 6.4 | met |
-| wake_cm_first | 0.8 to 1.0 | V | 0.886 | 0.866 | 0.916 | met |
-| wake_cm_second | 0.8 to 1.0 | V | 0.853 | 0.878 | 0.846 | met |
-| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.598 | 0.577 | 0.627 | met |
-| wake_cm_first_preset_high | 0.8 to 1.0 | V | 0.870 | 0.874 | 0.922 | met |
-| wake_cm_second_preset_high | 0.8 to 1.0 | V | 0.854 | 0.871 | 0.850 | met |
-| wake_cm_virtual_ground_preset_high | 0.55 to 0.65 | V | 0.585 | 0.584 | 0.630 | met |
-| comparator_offset (comparator.toml, extracted) | ±0.15 | mV | -0.091 | -0.076 | -0.090 | met |
+| wake_cm_first | 0.8 to 1.0 | V | 0.879 | 0.866 | 0.914 | met |
+| wake_cm_second | 0.8 to 1.0 | V | 0.860 | 0.876 | 0.849 | met |
+| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.590 | 0.580 | 0.626 | met |
+| wake_cm_first_preset_high | 0.8 to 1.0 | V | 0.889 | 0.871 | 0.919 | met |
+| wake_cm_second_preset_high | 0.8 to 1.0 | V | 0.855 | 0.880 | 0.845 | met |
+| wake_cm_virtual_ground_preset_high | 0.55 to 0.65 | V | 0.598 | 0.582 | 0.629 | met |
+| comparator_offset (comparator.toml, extracted) | ±0.15 | mV | -0.089 | -0.065 | -0.128 | met |
 | finest_step_extracted (pulse_driver4.toml) | ≥ 0.1 | mV | 0.161 | 0.215 | 0.145 | met |
 | finest_step_vbn_shift (pulse_driver4.toml) | ≥ 0.1 | mV | 0.114 | 0.147 | 0.111 | met |
 | finest_step_vbn_shift_size (pulse_driver4.toml) | ≤ 0.35 | mV | 0.259 | 0.371 | 0.214 | missed at ss_cold |
 
-At ss_cold DONE1 is missed in 4 of 16 integrations of modulator_dc and 3 of
-16 of modulator_neg, and the reconstruction still holds, because it uses
-the charge left on Ci1. The
+Every integration of modulator_dc and modulator_neg reaches DONE1 at every
+corner, the latest at 104.3 ns at ss_cold. The input offset spread grew
+with the LVT equalizer (sigma 7.1 mV against 5.0 mV), so input_offset has
+1.5 mV of margin left (design notes 3.42). The
 finest_step_vbn_shift rows move VBN_CM 45 mV either side of VREF_CM on the
 extracted driver (review case T3, design notes 3.20), and the ss_cold miss
 is listed in signoff/pending. cm_step runs without device bypass, and its
-ss_cold figure is not converged against 1e-4 (design notes 3.41,
-signoff/pending, cm_step_convergence). The planted circuit fault (bias
+ss_cold figure was not converged against 1e-4 before the equalizer change
+and was not rerun after it (design notes 3.41, signoff/pending,
+cm_step_convergence). The planted circuit fault (bias
 replica diode ten times too wide) is caught by finest_step_direction.
 
-At ss_cold the sweep of kick sizes of review case T1 (`make kick-sweep`,
-outside CI) left 13 of 30 kicks without DONE1 and 9 of the other 17 above
-110 ns (design notes 3.27). The drawn comparator has VDD shields beside its
-input lanes, so its enable lines put equal charge on both inputs (+0.0036
-fC against -0.22 fC before, design notes 3.29), and the one-shot latches of
-both pulse drivers are cleared by the integrator reset (design notes 3.36).
+The drawn comparator has VDD shields beside its input lanes, so its enable
+lines put equal charge on both inputs (+0.0036 fC against -0.22 fC before,
+design notes 3.29), and its preamp equalizer is made of LVT devices with a
+stronger gate drive, so the preamp is equalized between comparisons at
+every corner (design notes 3.40 and 3.42). The one-shot latches of both
+pulse drivers are cleared by the integrator reset (design notes 3.36).
 ota1_done_drop reads the move of Vg1 from the last decision to DONE1, and
-ota1_wrong_decision the decisions of the wrong sign, which remain after
-large steps and after the kick at the end of each driver pulse. A preamp
-hold-off with a latch wait brought the ff_hot figure to 0.110 mV, but an
-analog timer in the OTA control departs from the specification, so it is
-not kept (design notes 3.37, design review section 6).
+ota1_wrong_decision the decisions of the wrong sign, which remain after the
+kick at the end of each driver pulse and, at ss_cold, after a large step.
+A preamp hold-off with a latch wait brought the ff_hot figure to 0.110 mV
+on the previous equalizer, but an analog timer in the OTA control departs
+from the specification, so it is not kept (design notes 3.37, design review
+section 6). The sweep of kick sizes of review case T1 (`make kick-sweep`,
+outside CI, design notes 3.27) was made with the first comparator drawing
+and is not rerun.
 
 The preset_high rows start the CMFB sink bias at VDD instead of at ground
-(design notes 3.24). At the crossing corners, outside CI, ota1_step meets
-its residual row at all three and misses DONE1 at the slow one (design
-notes 3.39), and cm_step meets its row at all three (design notes 3.22,
-not rerun with the shielded drawing).
+(design notes 3.24). At the crossing corners, outside CI, ota1_step with
+the standard-threshold equalizer met its residual row at all three and
+missed DONE1 at the slow one (design notes 3.39), and is not rerun with the
+LVT equalizer. cm_step met its row at all three with the first comparator
+drawing (design notes 3.22).
 
 The analysis time of each run is given in seconds in the following table,
-from the run started at 12:24:57, made with `python3 tools/run_times.py
+from the run started at 13:36:12, made with `python3 tools/run_times.py
 build/signoff/dolstep` in its clone. Sharing is the mean number of
 simulations in progress over the run's life, itself included.
 
 | Bench | reltol | tt | ss_cold | ff_hot | Sharing |
 |---|---|---|---|---|---|
-| ota1_step | 1e-5 | 1426 | 2097 | 1041 | 8.0 |
-| offset (each of 30) | 3e-4 | 63 to 117 | | | 8.0 |
-| modulator_dc | 3e-4, bypass | 989 | 1161 | 671 | 8.0 |
-| modulator_neg | 3e-4, bypass | 861 | 1171 | 612 | 8.0 |
-| modulator_sine, 18 integrations | 3e-4, bypass | 1171 | | | 8.0 |
-| wakeup, sink bias at ground | 1e-3 | 235 | 269 | 198 | 8.0 |
-| wakeup, sink bias at VDD | 1e-3 | 263 | 269 | 226 | 7.1 to 7.6 |
-| cm_step | 3e-4 | 695 | 835 | 559 | 5.0 to 6.7 |
-| finest_step | 1e-5 | 13 | 14 | 18 | 8.0 |
+| ota1_step | 1e-5 | 918 | 981 | 882 | 8.0 |
+| offset (each of 30) | 3e-4 | 41 to 69 | | | 8.0 |
+| modulator_dc | 3e-4, bypass | 573 | 678 | 565 | 8.0 |
+| modulator_neg | 3e-4, bypass | 616 | 650 | 515 | 8.0 |
+| modulator_sine, 18 integrations | 3e-4, bypass | 639 | | | 8.0 |
+| wakeup, sink bias at ground | 1e-3 | 150 | 160 | 152 | 8.0 |
+| wakeup, sink bias at VDD | 1e-3 | 166 | 200 | 192 | 5.5 to 7.0 |
+| cm_step | 3e-4 | 527 | 574 | 494 | 4.7 to 5.4 |
+| finest_step | 1e-5 | 13 | 12 | 13 | 8.0 |
 
 The total over the 55 runs of signoff/dolstep.toml (the fault's reruns of
-finest_step included) is 17,641 s, and the longest single run is ota1_step
-at ss_cold (2097 s). `.ci/run` took 44.3 minutes from start to end (12:24:57
-to 13:09:17), of which the whole core's runs took 42.6 minutes and the two
+finest_step included) is 11,315 s, and the longest single run is ota1_step
+at ss_cold (981 s). `.ci/run` took 29.6 minutes from start to end (13:36:12
+to 14:05:49), of which the whole core's runs took 28.1 minutes and the two
 drawn cells about a minute before them. At most eight simulations ran at
-once. The CI machine ran about a tenth slower than this one, so the run
-should take about 49 minutes there, which leaves about 71 minutes of the
-120-minute landing limit for the next stage. The 85-minute budget is met.
-ota1_step stays at 1e-5 (design notes 3.38) and is the longest run, and
-cm_step, which starts after the offset samples and the wake-up runs, ends
-last. The specification aims CI at 30 minutes, so the run time stays
-listed (signoff/pending, ci_time).
+once. The shorter comparisons of the LVT equalizer cut every transistor
+run, ota1_step at ss_cold from 2097 to 981 s. The CI machine ran about a
+tenth slower than this one, so the run should take about 33 minutes there,
+which leaves about 87 minutes of the 120-minute landing limit for the next
+stage. The 85-minute budget is met. ota1_step stays at 1e-5 (design notes
+3.42) and is the longest run. The specification aims CI at 30 minutes,
+which this machine meets and the CI machine likely does not, so the run
+time stays listed (signoff/pending, ci_time).
 
 ## 4. Set-up and use
 
