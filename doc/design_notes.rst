@@ -2199,7 +2199,8 @@ at every corner. The end of a finest pulse leaves a kick of about -0.5 mV on
 Vg1 for about 0.2 ns at tt, from the switches' turn-off, and Vg1 then
 settles over about 0.5 ns. The preamp follows the kick, and the latch can
 decide its sign. With the preamp current doubled (the bias cell's VB_PRE
-leg at 17 uA, scratch copies at reltol 1e-4, shielded drawing), the latch
+leg at 17 uA, scratch copies at reltol 1e-4, shielded drawing extracted,
+driver schematic), the latch
 decided faster and followed the kick more closely, and wrong decisions at
 ff_hot rose to 2.80 mV (1.27 mV at tt), so that change was dropped.
 
@@ -2382,8 +2383,8 @@ That version is drawn in 3.42.
 ------------------------------------------------------------------
 
 cm_step was run at 1e-4 at ss_cold and ff_hot on the kept circuit of 3.38
-(``signoff sim`` of a scratch copy, five to eight runs sharing the machine),
-against the deck's 3e-4 in the clean-clone run of that circuit (12:24:57). The figures
+(``signoff sim`` of a scratch copy, drawn comparator extracted, other
+blocks schematic, five to eight runs sharing the machine), against the deck's 3e-4 in the clean-clone run of that circuit (12:24:57). The figures
 are given in the following table.
 
 =========  ======  ==========  ===========  ============
@@ -2447,7 +2448,8 @@ mismatch samples of the offset bench at tt spread with a sigma of 6.34 mV
 against the 24 mV row. The crossings are not run with this version.
 
 The clean-clone ``.ci/run`` of the README (13:36:12 to 14:05:49, 29.6
-minutes, at most eight simulations at once) met every row met before and
+minutes, at most eight simulations at once, drawn comparator extracted and
+the other blocks schematic in every whole-core bench) met every row met before and
 ota1_done_time. Its 30 offset samples spread with a sigma of 7.12 mV
 (5.01 mV before the change), and 3 sigma reached -22.51 mV, so
 input_offset keeps 1.5 mV of margin where it had 7.6 mV. The cause of the
