@@ -15,7 +15,7 @@ XSCHEM_NETS  := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 LOGIC_NETS   := $(addprefix build/logic/,$(addsuffix .spice,$(CONTROLS)))
 LAYOUTS      := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: kick-sweep all deps netlists layout test sim sine signoff clean
+.PHONY: kick-sweep sndr-sweep all deps netlists layout test sim sine signoff clean
 
 all: netlists
 
@@ -91,6 +91,16 @@ kick-sweep: deps netlists
 	for set in $(KICK_SETS); do \
 	    grep -H "^ota1_kick_sweep ss_cold kick_set=.*done_ns=" build/kick_sweep/set$$set.log || status=1; \
 	done; exit $$status
+
+# SNDR against amplitude on the model, one curve for each block results file
+# of python3 -m dolstep.blocks, outside CI
+SWEEP_BLOCKS  ?= $(wildcard build/blocks/*.json)
+SWEEP_SAMPLES ?= 32768
+
+sndr-sweep: deps
+	@test -n "$(SWEEP_BLOCKS)" || { echo "sndr-sweep: no block results, set SWEEP_BLOCKS" >&2; exit 1; }
+	$(PYTHON) -m dolstep.model sweep $(addprefix --blocks ,$(SWEEP_BLOCKS)) --samples $(SWEEP_SAMPLES) \
+	    --work build/sndr_sweep --csv build/sndr_sweep/sndr_sweep.csv --png build/sndr_sweep/sndr_sweep.png
 
 clean:
 	rm -rf build spec
