@@ -76,6 +76,73 @@ def run_point(image, params, work, dbfs, samples, seed, tag="run", trace=None):
             "tone_hz": cycles * sndr.SAMPLE_RATE / samples, "cpu_s": cpu}
 
 
+REPLAY_BENCH = ROOT / "logic" / "tb" / "model_replay_tb.sv"
+
+
+def read_trace(path):
+    """Per-integration lines of a model trace: v1, v2, y, comparisons and DONE."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no model trace")
+    trace = {"v1": [], "v2": [], "y": [], "comparisons1": [], "done1": [], "comparisons2": [], "done2": []}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) < 8:
+            raise ModelError(f"{path}:{number}: unparsed trace line {line!r}")
+        try:
+            trace["v1"].append(float(fields[1]))
+            trace["v2"].append(float(fields[2]))
+            for key, index in (("y", 3), ("comparisons1", 4), ("done1", 5), ("comparisons2", 6), ("done2", 7)):
+                trace[key].append(int(fields[index]))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed trace line {line!r}") from None
+    if not trace["v1"]:
+        raise ModelError(f"{path}: no integration in the trace")
+    return trace
+
+
+def replay(params, bits, vin, reset_cycles, work, seed=1):
+    """Model run at a DC input that follows recorded bits; its trace and disagreements."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not on PATH")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    bits = [int(value) for value in bits]
+    if not bits or any(value not in (-1, 1) for value in bits):
+        raise ModelError("replay bits must be +1 or -1")
+    bits_path = work / "replay_bits.txt"
+    bits_path.write_text("".join(f"{value}\n" for value in bits))
+    image = work / "model_replay_tb.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(MODEL), str(REPLAY_BENCH)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    trace_path = work / "replay_trace.txt"
+    result = subprocess.run(["vvp", "-n", str(image), f"+model_params={params}", f"+model_seed={seed}",
+                             f"+vin_v={vin:.12g}", f"+reset_cycles={reset_cycles}", f"+cycles={len(bits)}",
+                             f"+replay_bits={bits_path}", f"+model_trace={trace_path}"],
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (work / "replay.log").write_text(log)
+    if result.returncode != 0 or "FATAL" in log or "$finish called" not in log:
+        raise ModelError(f"vvp failed (exit {result.returncode}):\n{log}")
+    found = [line for line in log.splitlines() if line.startswith("model_disagreements = ")]
+    if len(found) != 1:
+        raise ModelError("the replay printed no model_disagreements line")
+    trace = read_trace(trace_path)
+    trace["disagreements"] = int(found[0].split("=")[1])
+    if len(trace["v1"]) < len(bits):
+        raise ModelError(f"{trace_path}: {len(trace['v1'])} integrations, expected {len(bits)}")
+    for key in ("v1", "v2", "y", "comparisons1", "done1", "comparisons2", "done2"):
+        trace[key] = trace[key][:len(bits)]
+    if trace["y"] != bits:
+        raise ModelError("the model did not follow the replayed bits")
+    return trace
+
+
 # ---------------------------------------------------------------- parameters
 
 def parameter_file(args, work):

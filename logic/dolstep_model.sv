@@ -248,6 +248,32 @@ module dolstep_model (
     bit  rst_q;
     int  trace;
 
+    // Recorded bits, one for each integration from the reset release, take
+    // the place of the quantizer, so that the model follows a transistor run
+    // through ties of v2. Decisions that differ from the record are counted.
+    localparam int MAX_REPLAY = 65536;
+    int replay [0:MAX_REPLAY-1];
+    int replay_count = 0;
+    int replayed     = 0;
+    int disagreements = 0;
+
+    task automatic load_replay(input string path);
+        int fd, bit_value, fields;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "dolstep_model: cannot open replay bits %s", path);
+        while (!$feof(fd)) begin
+            fields = $fscanf(fd, "%d\n", bit_value);
+            if (fields != 1) break;
+            if (bit_value != 1 && bit_value != -1)
+                $fatal(1, "dolstep_model: replay bit %0d is %0d", replay_count, bit_value);
+            if (replay_count == MAX_REPLAY) $fatal(1, "dolstep_model: %s holds too many bits", path);
+            replay[replay_count] = bit_value;
+            replay_count++;
+        end
+        $fclose(fd);
+        if (replay_count == 0) $fatal(1, "dolstep_model: %s holds no bits", path);
+    endtask
+
     task automatic clear();
         for (int ota = 0; ota < 2; ota++) begin
             vg[ota]       = 0.0;
@@ -256,10 +282,12 @@ module dolstep_model (
             started[ota]  = $realtime;
             stopped[ota]  = 0.0;
         end
-        v1    = 0.0;
-        v2    = 0.0;
-        y     = 1;
-        cycle = 0;
+        v1            = 0.0;
+        v2            = 0.0;
+        y             = 1;
+        cycle         = 0;
+        replayed      = 0;
+        disagreements = 0;
     endtask
 
     // reset synchronizer: set at once, released on the next PH2 rise
@@ -277,6 +305,12 @@ module dolstep_model (
         rst_q = rst_int;
         if (rst_q) clear();
         else if (en_bias) begin
+            if (replay_count > 0) begin
+                if (replayed == replay_count) $fatal(1, "dolstep_model: replay bits ran out");
+                if (replayed > 0 && replay[replayed] != y) disagreements++;
+                y = replay[replayed];
+                replayed++;
+            end
             y_used = y;
             integrate(FIRST, cs1 * (vref * y - vin));
             v1 = vo[FIRST];
@@ -342,6 +376,8 @@ module dolstep_model (
         rst_q = 1;
         clear();
 
+        if ($value$plusargs("replay_bits=%s", path)) load_replay(path);
+
         trace = 0;
         if ($value$plusargs("model_trace=%s", path)) begin
             trace = $fopen(path, "w");
@@ -356,8 +392,10 @@ module dolstep_model (
         end
     end
 
-    final
+    final begin
+        if (replay_count > 0) $display("model_disagreements = %0d", disagreements);
         if (trace != 0) $fclose(trace);
+    end
 
 endmodule
 

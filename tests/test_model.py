@@ -486,3 +486,56 @@ def test_model_stops_without_parameter_file(image, tmp_path):
 def test_runner_refuses_short_records(capsys):
     with pytest.raises(SystemExit):
         model.main(["run", "--params", str(EXAMPLE), "--samples", "4096"])
+
+
+# ---------------------------------------------------------------- replay
+
+def replay_params(tmp_path):
+    params = ideal(fit.fit(EXAMPLE))
+    path = tmp_path / "ideal.params"
+    fit.write_params(params, path, source="ideal")
+    return path
+
+
+def test_replay_follows_recorded_bits_and_the_first_equation(tmp_path):
+    bits = [1, -1, -1, 1, 1, 1, -1, 1, -1, -1, 1, 1]
+    vin = 0.15
+    trace = model.replay(replay_params(tmp_path), bits, vin, 2, tmp_path / "run")
+    assert trace["y"] == bits
+    assert all(trace["done1"])
+
+    # v1[n] = v1[n-1] + g1 (u - Vr y[n]), each within a finest step
+    expected, v1 = [], 0.0
+    for bit in bits:
+        v1 += 0.25 * (vin - 0.6 * bit)
+        expected.append(v1)
+    error = np.abs(np.array(trace["v1"]) - np.array(expected))
+    assert error.max() < 2e-3
+    # a swapped DAC sign would be off by 0.3 V in the first integration
+    assert abs(trace["v1"][0] - (-0.1125)) < 2e-3
+
+
+def test_replay_counts_disagreeing_decisions(tmp_path):
+    # +130 mV keeps v2 away from ties; forcing all +1 disagrees with the
+    # model's own quantizer, and the ideal loop's own bits never do
+    own = [int(bit) for bit in difference_equation_bits(np.full(12, 0.13))]
+    assert own != [1] * 12
+    trace = model.replay(replay_params(tmp_path), [1] * 12, 0.13, 2, tmp_path / "run")
+    assert trace["disagreements"] >= 1
+    same = model.replay(replay_params(tmp_path), own, 0.13, 2, tmp_path / "same")
+    assert same["disagreements"] == 0
+
+
+@pytest.mark.parametrize("bits", [[1, 0, -1], [], [1, 2]])
+def test_replay_rejects_bits_that_are_not_signs(tmp_path, bits):
+    with pytest.raises(model.ModelError):
+        model.replay(replay_params(tmp_path), bits, 0.15, 2, tmp_path / "run")
+
+
+def test_read_trace_rejects_garbled_line(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("# header\n0 0.1 0.2 1 5 1 4 1 0 0\n1 0.1 abc 1 5 1 4 1 0 0\n")
+    with pytest.raises(model.ModelError):
+        model.read_trace(path)
+    with pytest.raises(model.ModelError):
+        model.read_trace(tmp_path / "missing.txt")

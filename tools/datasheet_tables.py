@@ -1,0 +1,147 @@
+# ---------------------------------------------------------------------------
+# datasheet_tables.py  datasheet tables from sign-off values
+# ---------------------------------------------------------------------------
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# where each figure comes from, by the bench that prints it
+SOURCES = {
+    "comparator_offset": "extracted comparator",
+    "finest_step": "schematic core, extracted comparator",
+    "sndr": "model",
+    "seq_logic": "RTL in Icarus",
+    "seq_flow": "routed sequencer",
+    "ctrl_logic": "control netlists in Icarus",
+}
+DEFAULT_SOURCE = "schematic core, extracted comparator"
+DRAWN_SOURCES = {"pulse_driver4": "extracted pulse_driver4"}
+
+
+class TableError(ValueError):
+    """A values file or configuration that cannot give a table."""
+
+
+# ---------------------------------------------------------------- inputs
+def read_rows(config_path):
+    """Spec rows of a configuration and of the files it includes."""
+    config_path = Path(config_path)
+    root = config_path.parent.parent
+    try:
+        data = tomllib.loads(config_path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config_path}: {error}") from error
+    rows = []
+    include = data.get("include")
+    if include:
+        rows += read_rows(root / include)
+    for spec in data.get("spec", []):
+        if "name" not in spec or "figure" not in spec:
+            raise TableError(f"{config_path}: a spec row without name or figure")
+        rows.append(spec)
+    return rows
+
+
+def read_values(values_path):
+    """Values by row and corner from a sign-off spec/values.csv."""
+    values_path = Path(values_path)
+    if not values_path.is_file():
+        raise TableError(f"{values_path}: no values file")
+    values = {}
+    with values_path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{values_path}: header is not row,where,value,...")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError) as error:
+                raise TableError(f"{values_path}: row {line['row']}: value {line['value']!r}") from error
+            if not math.isfinite(value):
+                raise TableError(f"{values_path}: row {line['row']}: value {line['value']!r}")
+            values.setdefault(line["row"], {})[line["where"]] = value
+    if not values:
+        raise TableError(f"{values_path}: no values")
+    return values
+
+
+# ---------------------------------------------------------------- table
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"≥ {low:g}"
+    if high is not None:
+        return f"≤ {high:g}"
+    raise TableError(f"row {spec['name']}: no limit")
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def table_lines(specs, values, source_default, run_name):
+    """One RST list-table of rows with minimum, typical and maximum."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Unit", "     - Min",
+             "     - Typ (tt)", "     - Max", "     - Source", "     - Run"]
+    for spec in specs:
+        measured = values.get(spec["name"])
+        if measured is None:
+            continue
+        by_corner = [measured[c] for c in CORNERS if c in measured]
+        other = [v for w, v in measured.items() if w not in CORNERS]
+        every = by_corner or other
+        bench = spec["figure"].split(".")[0]
+        source = SOURCES.get(bench, source_default)
+        if spec.get("samples"):
+            source = f"schematic, {spec['samples']} mismatch samples"
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        lines += [f"   * - {spec['name']}{stretch}",
+                  f"     - {limit_text(spec)}",
+                  f"     - {spec.get('unit', '')}",
+                  f"     - {number(min(every))}",
+                  f"     - {number(measured.get('tt'))}",
+                  f"     - {number(max(every))}",
+                  f"     - {source}",
+                  f"     - {run_name}"]
+    if len(lines) == 12:
+        raise TableError("no row of the configuration has a value")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run-name", required=True, help="the run the values come from")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("pairs", nargs="+", help="CONFIG.toml=RUN_FOLDER pairs")
+    args = parser.parse_args(argv)
+
+    out = [".. Generated by tools/datasheet_tables.py from the spec/values.csv",
+           "   of the sign-off run named in each table. Do not edit by hand.", ""]
+    try:
+        for pair in args.pairs:
+            config, _, folder = pair.partition("=")
+            if not folder:
+                raise TableError(f"{pair}: expected CONFIG=RUN_FOLDER")
+            name = Path(config).stem
+            specs = read_rows(config)
+            values = read_values(Path(folder) / "spec" / "values.csv")
+            source = DRAWN_SOURCES.get(name, DEFAULT_SOURCE)
+            out += [f".. _table-{name}:", "", f"**{name}**", ""]
+            out += table_lines(specs, values, source, args.run_name) + [""]
+    except TableError as error:
+        print(f"datasheet_tables: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text("\n".join(out) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
