@@ -13,7 +13,7 @@ class RecordError(ValueError):
 
 # ---------------------------------------------------------------- reading
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -23,7 +23,7 @@ def read_wrdata(path):
         raise RecordError(f"{path}: empty record")
 
     names = lines[0].split()
-    if len(names) < 2 or not names[0].lower().startswith("time"):
+    if len(names) < 2 or not names[0].lower().startswith(scale):
         raise RecordError(f"{path}: first line is not a header of vector names")
 
     rows = []
@@ -44,9 +44,9 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path}: record holds a value that is not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
+        raise RecordError(f"{path}: {scale} does not increase")
 
-    record = {"time": table[:, 0]}
+    record = {scale: table[:, 0]}
     for column, name in enumerate(names[1:], start=1):
         record[name.lower()] = table[:, column]
     return record
