@@ -67,7 +67,7 @@ def _row(values, length, where):
 def _charges(table, key, levels, sign, where):
     rows = _key(table, key, where)
     if not isinstance(rows, list) or len(rows) != levels:
-        raise FitError(f"{where}.{key}: expected {levels} rows, finest first")
+        raise FitError(f"{where}.{key}: expected {levels} rows, one for each AMP bit")
     charges = [_row(row, POINTS, f"{where}.{key}[{k}]") for k, row in enumerate(rows)]
 
     # A CMP_P pulse follows a positive Vg and must pull OUTP - OUTN down,
@@ -79,9 +79,9 @@ def _charges(table, key, levels, sign, where):
                 raise FitError(f"{where}.{key}[{k}][{point}] = {charge} fC, expected {expected}")
     for k in range(1, levels):
         for point in range(POINTS):
-            if abs(charges[k][point]) <= abs(charges[k - 1][point]):
-                raise FitError(f"{where}.{key}: row {k} is not coarser than row {k - 1}, "
-                               "rows must run from the finest level up")
+            if abs(charges[k][point]) >= abs(charges[k - 1][point]):
+                raise FitError(f"{where}.{key}: row {k} is not finer than row {k - 1}, "
+                               "rows must run from AMP bit 0, the coarsest level")
     return charges
 
 
@@ -193,13 +193,11 @@ def fit(source):
         for point, level in enumerate(ota["vo_levels_v"]):
             params[f"{prefix}_vo{point}_v"] = level
 
-        # The block rows run from the finest level up. The model counts AMP
-        # bits as ota_control does, from bit 0 at the coarsest level.
+        # rows and model levels both count AMP bits, bit 0 the coarsest
         for bit in range(levels):
-            row = levels - 1 - bit
             for point in range(POINTS):
-                params[f"{prefix}_charge_p_amp{bit}_vo{point}_fc"] = ota["level_charge_fc"][row][point]
-                params[f"{prefix}_charge_n_amp{bit}_vo{point}_fc"] = ota["level_charge_n_fc"][row][point]
+                params[f"{prefix}_charge_p_amp{bit}_vo{point}_fc"] = ota["level_charge_fc"][bit][point]
+                params[f"{prefix}_charge_n_amp{bit}_vo{point}_fc"] = ota["level_charge_n_fc"][bit][point]
     return params
 
 

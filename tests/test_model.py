@@ -183,8 +183,8 @@ def synthetic_blocks():
     for number, rows in ((1, (0.1, 0.8, 6.4, 51.2)), (2, (2.0, 18.0))):
         ota = blocks[f"ota{number}"]
         ota["input_cap_ff"] = 100.0
-        ota["level_charge_fc"] = [[-q] * 3 for q in rows]
-        ota["level_charge_n_fc"] = [[q] * 3 for q in rows]
+        ota["level_charge_fc"] = [[-q] * 3 for q in reversed(rows)]
+        ota["level_charge_n_fc"] = [[q] * 3 for q in reversed(rows)]
     return blocks
 
 
@@ -205,7 +205,7 @@ def test_fit_capacitors():
 def test_fit_steps_and_level_order():
     params = fit.fit(synthetic_blocks())
 
-    # the block rows run finest first, the model's AMP bits coarsest first
+    # block rows and model levels both count AMP bits, bit 0 the coarsest
     assert params["ota1_charge_p_amp3_vo1_fc"] == pytest.approx(-0.1)
     assert params["ota1_charge_n_amp0_vo2_fc"] == pytest.approx(51.2)
     assert params["ota2_charge_p_amp1_vo0_fc"] == pytest.approx(-2.0)
@@ -228,7 +228,7 @@ def test_fit_steps_and_level_order():
 @pytest.mark.parametrize("order", [(0.10, 0.12), (0.12, 0.10)])
 def test_fit_finest_step_worst_both_orders(order):
     blocks = synthetic_blocks()
-    blocks["ota1"]["level_charge_fc"][0] = [-order[0], -0.11, -order[1]]
+    blocks["ota1"]["level_charge_fc"][3] = [-order[0], -0.11, -order[1]]
     params = fit.fit(blocks)
     figures = fit.derived(params)
     assert figures["ota1_finest_step_max_mv"] == pytest.approx(fit.vg_step_mv(params, 1, 0.12), rel=1e-9)
@@ -288,12 +288,12 @@ GARBLED = {
     "negative_noise": garble(("ota2", "noise_mv"), -0.1),
     "zero_comparison": garble(("ota2", "comparison_ns"), 0.0),
     "positive_p_charge": garble(("ota1", "level_charge_fc", 2, 1), 5.2),
-    "negative_n_charge": garble(("ota2", "level_charge_n_fc", 0, 0), -2.06),
+    "negative_n_charge": garble(("ota2", "level_charge_n_fc", 1, 0), -2.06),
     "nan_charge": garble(("ota1", "level_charge_n_fc", 0, 2), float("nan")),
-    "short_row": garble(("ota1", "level_charge_fc", 1), [-0.7, -0.72]),
-    "three_levels": garble(("ota2", "level_charge_fc"), [[-1.9] * 3, [-17.0] * 3, [-150.0] * 3]),
+    "short_row": garble(("ota1", "level_charge_fc", 2), [-0.7, -0.72]),
+    "three_levels": garble(("ota2", "level_charge_fc"), [[-150.0] * 3, [-17.0] * 3, [-1.9] * 3]),
     "levels_out_of_order": garble(("ota1", "level_charge_fc"),
-                                  [[-37.5] * 3, [-5.2] * 3, [-0.72] * 3, [-0.1] * 3]),
+                                  [[-0.1] * 3, [-0.72] * 3, [-5.2] * 3, [-37.5] * 3]),
     "vo_levels_reversed": garble(("ota1", "vo_levels_v"), [0.38, 0.0, -0.38]),
     "corner_number": garble(("corner",), 27),
 }

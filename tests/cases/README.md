@@ -10,5 +10,6 @@ None of them is a simulation result.
 
 The charges of blocks_tt_example.json follow the sign of the circuit. A
 CMP_P pulse pulls OUTP - OUTN down, so its charges are negative, and a CMP_N
-pulse's are positive. Each list of level charges runs from the finest level
-up, with one value for each of the three output levels.
+pulse's are positive. Each list of level charges runs from AMP bit 0, the
+coarsest level, to the finest, with one value for each of the three output
+levels.
