@@ -14,21 +14,23 @@ CONTROLS     := ota_control4 ota_control2
 XSCHEM_NETS  := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 LOGIC_NETS   := $(addprefix build/logic/,$(addsuffix .spice,$(CONTROLS)))
 LAYOUTS      := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
+SEQ_RESULTS  := build/flow/sequencer/results/sky130hd/sequencer/base
+SEQ_PORTS    := VDD VSS CLK PD EN_BIAS RST_INT VALID
 
-.PHONY: kick-sweep all deps netlists layout test sim sine signoff clean
+.PHONY: kick-sweep all deps netlists layout test sim sine signoff seq-pd-current clean
 
 all: netlists
 
 # ---------------------------------------------------------------- set-up
 deps:
-	@for tool in ngspice xschem iverilog magic signoff; do \
+	@for tool in ngspice xschem iverilog magic signoff yosys openroad klayout; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ---------------------------------------------------------------- netlists
-netlists: $(XSCHEM_NETS) $(LOGIC_NETS) $(LAYOUTS)
+netlists: $(XSCHEM_NETS) $(LOGIC_NETS) $(LAYOUTS) build/logic/sequencer.spice
 
 # xschem needs its own folder in HOME, and memory undo when runs overlap
 build/xschem/%.spice: xschem/%.sch
@@ -40,6 +42,18 @@ build/xschem/%.spice: xschem/%.sch
 build/logic/%.spice: logic/%.v tools/v2spice.py
 	@mkdir -p build/logic
 	$(PYTHON) tools/v2spice.py $< -o $@
+
+# The routed sequencer comes from the same script as the seq_flow bench,
+# about 80 s on one core. Its final netlist holds the clock-tree and hold
+# buffers, and no tap or fill cells, which have no devices.
+$(SEQ_RESULTS)/6_final.v: logic/sequencer.sv flow/sequencer/config.mk flow/sequencer/constraint.sdc benches/seq_flow.sh
+	@mkdir -p build
+	env -u SIGNOFF_DIR bash benches/seq_flow.sh > build/seq_flow.log 2>&1 \
+	    || { tail -40 build/seq_flow.log >&2; exit 1; }
+
+build/logic/sequencer.spice: $(SEQ_RESULTS)/6_final.v tools/v2spice.py
+	@mkdir -p build/logic
+	$(PYTHON) tools/v2spice.py $< --supplies VDD VSS --ports "$(SEQ_PORTS)" -o $@
 
 # ---------------------------------------------------------------- layout
 layout: $(LAYOUTS)
@@ -91,6 +105,16 @@ kick-sweep: deps netlists
 	for set in $(KICK_SETS); do \
 	    grep -H "^ota1_kick_sweep ss_cold kick_set=.*done_ns=" build/kick_sweep/set$$set.log || status=1; \
 	done; exit $$status
+
+# sequencer cells alone in power-down at ff_hot, outside CI
+seq-pd-current: build/logic/sequencer.spice
+	@mkdir -p build/seq_pd_current
+	sed -e 's|$$PDK_ROOT|$(PDK_ROOT)|g' -e 's|$$ROOT|$(CURDIR)|g' benches/seq_pd_current.sp \
+	    > build/seq_pd_current/seq_pd_current.sp
+	ngspice -b build/seq_pd_current/seq_pd_current.sp > build/seq_pd_current/seq_pd_current.log 2>&1
+	@grep -E '^(pd_current_ua|leakage_ua) = [-0-9.e+]+$$' build/seq_pd_current/seq_pd_current.log \
+	    && grep -Eq '^pd_current_ua = ' build/seq_pd_current/seq_pd_current.log \
+	    || { echo "seq-pd-current: no pd_current_ua" >&2; exit 1; }
 
 clean:
 	rm -rf build spec

@@ -12,6 +12,8 @@ CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELL_PREFIX = "sky130_fd_sc_hd__"
 DIRECTIONS = ("input", "output", "inout")
 IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_$]*"
+POWER_PINS = ("VPWR", "VPB")
+GROUND_PINS = ("VGND", "VNB")
 
 
 class ConversionError(Exception):
@@ -60,6 +62,33 @@ def default_library():
 def strip_comments(text):
     text = re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
     return re.sub(r"//[^\n]*", "", text)
+
+
+def rename_escaped(text):
+    """Give escaped identifiers (\\name$x ) plain names that SPICE accepts.
+
+    The new name keeps every letter, digit and underscore and turns any other
+    character into an underscore. A new name that is already in use, plain or
+    from another escaped identifier, is an error, because the two nets would
+    otherwise be merged.
+    """
+    plain = set(re.findall(r"(?<![\\A-Za-z0-9_$])" + IDENTIFIER, re.sub(r"\\\S+", " ", text)))
+    owners = {}
+
+    def replace(match):
+        original, ending = match.groups()
+        if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", original):
+            return original + ending
+        name = re.sub(r"[^A-Za-z0-9_]", "_", original)
+        if not re.match(r"[A-Za-z_]", name):
+            name = "_" + name
+        owner = owners.setdefault(name, original)
+        if name in plain or owner != original:
+            other = name if name in plain else "\\" + owner
+            raise ConversionError(f"escaped name \\{original} clashes with {other} as {name}")
+        return name + ending
+
+    return re.sub(r"\\(\S+)(\s|$)", replace, text)
 
 
 def split_statements(text):
@@ -119,7 +148,7 @@ def parse_connections(line, instance, body):
 
 
 def parse_module(text, module_name=None):
-    statements = split_statements(strip_comments(text))
+    statements = split_statements(rename_escaped(strip_comments(text)))
     modules = []
     current = None
 
@@ -219,7 +248,44 @@ def check_module(module, cell_pins):
                 raise ConversionError(f"line {line}: {name}: net {net} on pin {pin} is not declared")
 
 
-def to_spice(module, cell_pins, source_name):
+def add_supplies(module, cell_pins, power, ground):
+    """Add supply ports and tie the kit cells' unconnected well and rail pins.
+
+    The flow writes its netlist without power pins. The supplies become the
+    first two ports of the subcircuit.
+    """
+    for net in (power, ground):
+        if net in module["ports"] or net in module["wires"]:
+            raise ConversionError(f"supply {net} is already a net of {module['name']}")
+    if power == ground:
+        raise ConversionError("power and ground supplies must differ")
+    supplied = dict(module)
+    supplied["ports"] = [power, ground] + module["ports"]
+    supplied["directions"] = dict(module["directions"], **{power: "inout", ground: "inout"})
+    supplied["instances"] = []
+    for instance in module["instances"]:
+        connections = dict(instance["connections"])
+        for pin in cell_pins.get(instance["cell"], []):
+            if pin in POWER_PINS:
+                connections.setdefault(pin, power)
+            elif pin in GROUND_PINS:
+                connections.setdefault(pin, ground)
+        supplied["instances"].append(dict(instance, connections=connections))
+    return supplied
+
+
+def order_ports(module, ports):
+    if sorted(ports) != sorted(module["ports"]):
+        raise ConversionError(f"port order {' '.join(ports)} does not match the ports "
+                              f"{' '.join(module['ports'])} of {module['name']}")
+    return dict(module, ports=list(ports))
+
+
+def to_spice(module, cell_pins, source_name, supplies=None, ports=None):
+    if supplies:
+        module = add_supplies(module, cell_pins, *supplies)
+    if ports:
+        module = order_ports(module, ports)
     check_module(module, cell_pins)
     lines = [f"* {module['name']} from {source_name}",
              f".subckt {module['name']} {' '.join(module['ports'])}"]
@@ -236,6 +302,9 @@ def main(argv=None):
     parser.add_argument("-o", "--output", help="output file (default build/logic/<module>.spice)")
     parser.add_argument("--module", help="module to convert when the file holds several")
     parser.add_argument("--library", help="kit cell SPICE library (default from PDK_ROOT)")
+    parser.add_argument("--supplies", nargs=2, metavar=("POWER", "GROUND"),
+                        help="add supply ports and tie the cells' power pins to them")
+    parser.add_argument("--ports", help="port order of the subcircuit, space separated")
     arguments = parser.parse_args(argv)
 
     try:
@@ -243,7 +312,8 @@ def main(argv=None):
         cell_pins = read_cell_pins(library)
         with open(arguments.verilog) as handle:
             module = parse_module(handle.read(), arguments.module)
-        text = to_spice(module, cell_pins, os.path.basename(arguments.verilog))
+        ports = arguments.ports.split() if arguments.ports else None
+        text = to_spice(module, cell_pins, os.path.basename(arguments.verilog), arguments.supplies, ports)
     except (ConversionError, OSError) as error:
         print(f"v2spice: {arguments.verilog}: {error}", file=sys.stderr)
         return 1
