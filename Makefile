@@ -46,7 +46,8 @@ build/logic/%.spice: logic/%.v tools/v2spice.py
 # The routed sequencer comes from the same script as the seq_flow bench,
 # about 80 s on one core. Its final netlist holds the clock-tree and hold
 # buffers, and no tap or fill cells, which have no devices.
-$(SEQ_RESULTS)/6_final.v: logic/sequencer.sv flow/sequencer/config.mk flow/sequencer/constraint.sdc benches/seq_flow.sh
+$(SEQ_RESULTS)/6_final.v: logic/sequencer.sv flow/sequencer/config.mk flow/sequencer/constraint.sdc \
+                          benches/seq_flow.sh dolstep/flow_report.py
 	@mkdir -p build
 	env -u SIGNOFF_DIR bash benches/seq_flow.sh > build/seq_flow.log 2>&1 \
 	    || { tail -40 build/seq_flow.log >&2; exit 1; }
@@ -111,7 +112,7 @@ seq-pd-current: build/logic/sequencer.spice
 	@mkdir -p build/seq_pd_current
 	sed -e 's|$$PDK_ROOT|$(PDK_ROOT)|g' -e 's|$$ROOT|$(CURDIR)|g' benches/seq_pd_current.sp \
 	    > build/seq_pd_current/seq_pd_current.sp
-	ngspice -b build/seq_pd_current/seq_pd_current.sp > build/seq_pd_current/seq_pd_current.log 2>&1
+	cd build/seq_pd_current && ngspice -b seq_pd_current.sp > seq_pd_current.log 2>&1
 	@grep -E '^(pd_current_ua|leakage_ua) = [-0-9.e+]+$$' build/seq_pd_current/seq_pd_current.log \
 	    && grep -Eq '^pd_current_ua = ' build/seq_pd_current/seq_pd_current.log \
 	    || { echo "seq-pd-current: no pd_current_ua" >&2; exit 1; }

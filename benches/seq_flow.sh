@@ -40,21 +40,11 @@ if ! (cd "$work" && TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" \
     tail -40 "$work/flow.log" >&2
     die "flow failed, log in $work/flow.log"
 fi
-echo "flow wall time = $(( $(date +%s) - start )) s"
+echo "flow wall time: $(( $(date +%s) - start )) s"
 
 for file in 6_final.odb 6_final.v 6_final.spef 6_final.gds; do
     test -s "$results/$file" || die "flow wrote no $file"
 done
-
-# ---------------------------------------------------------------- DRC
-# violations left by the detailed router, and KLayout's on the final GDS
-route_report="$reports/5_route_drc.rpt"
-klayout_report="$reports/6_drc.lyrdb"
-test -f "$route_report" || die "no detailed-route DRC report"
-grep -q '<report-database>' "$klayout_report" 2>/dev/null || die "KLayout DRC report unreadable"
-route_count=$(grep -c 'violation type' "$route_report" || true)
-klayout_count=$(grep -c '<value>' "$klayout_report" || true)
-echo "route DRC = $route_count, KLayout DRC = $klayout_count"
 
 # ---------------------------------------------------------------- timing
 # Each corner is loaded alone, with the routed parasitics and the derate.
@@ -71,26 +61,24 @@ report_checks -path_delay min -format end
 exit
 TCL
 
-setup_worst=""
-hold_worst=""
+sta_logs=()
 for corner in ss_n40C_1v60 ff_n40C_1v95; do
+    log="$work/slack_$corner.log"
     CORNER_LIB="$liberty/sky130_fd_sc_hd__$corner.lib" openroad -exit -no_init "$work/slack.tcl" \
-        > "$work/slack_$corner.log" 2>&1 || { cat "$work/slack_$corner.log" >&2; die "STA failed at $corner"; }
-    setup=$(awk '$1 == "setup_slack_ns" {print $2}' "$work/slack_$corner.log")
-    hold=$(awk '$1 == "hold_slack_ns" {print $2}' "$work/slack_$corner.log")
-    for value in "$setup" "$hold"; do
-        [[ "$value" =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || die "unread slack '$value' at $corner"
-        awk -v x="$value" 'BEGIN {exit !(x > -1e6 && x < 1e6)}' || die "no constrained path at $corner"
-    done
-    echo "$corner setup $setup ns, hold $hold ns"
-    setup_worst=$(awk -v a="$setup" -v b="$setup_worst" 'BEGIN {print (b == "" || a + 0 < b + 0) ? a : b}')
-    hold_worst=$(awk -v a="$hold" -v b="$hold_worst" 'BEGIN {print (b == "" || a + 0 < b + 0) ? a : b}')
+        > "$log" 2>&1 || { cat "$log" >&2; die "STA failed at $corner"; }
+    grep -E '^(setup|hold)_slack_ns ' "$log" | sed "s/^/$corner /"
+    sta_logs+=("$log")
 done
 
 # ---------------------------------------------------------------- cells
+cells=$(grep -cE '^\s*sky130_fd_sc_hd__\w+\s' "$results/6_final.v" || true)
 grep -E '^\s*sky130_fd_sc_hd__\w+\s' "$results/6_final.v" | awk '{print $1}' | sort | uniq -c
-echo "function cells = $(grep -cE '^\s*sky130_fd_sc_hd__\w+\s' "$results/6_final.v")"
+echo "function cells in the final netlist: $cells"
 
-echo "drc_violations = $(( route_count + klayout_count ))"
-echo "setup_slack_ns = $setup_worst"
-echo "hold_slack_ns = $hold_worst"
+# ---------------------------------------------------------------- figures
+logs="$work/logs/sky130hd/sequencer/base"
+python3 -m dolstep.flow_report \
+    --route-metrics "$logs/5_2_route.json" \
+    --route-report "$reports/5_route_drc.rpt" \
+    --klayout-report "$reports/6_drc.lyrdb" \
+    "${sta_logs[@]}"

@@ -134,15 +134,18 @@ module seq_tb;
     //  Stimulus
     // ------------------------------------------------------------------------
 
-    // Moves a PD change out of the window around each rise of CLK, and onto
-    // a half nanosecond, so that it never falls in the time step of a check.
+    // Moves a PD change out of the windows after each CLK edge, where the
+    // checks wait for the netlist to settle, and before each rise, where the
+    // first stage may resolve either way. The change falls on a half
+    // nanosecond, so never in the time step of a check.
     task automatic wait_clear_of_edge();
         real phase;
         #($floor($realtime) + 0.5 - $realtime + ($realtime > $floor($realtime) + 0.5 ? 1.0 : 0.0));
         forever begin
             phase = $realtime - FIRST_RISE;
             phase = phase - PERIOD * $floor(phase / PERIOD);
-            if (phase > SETTLE + 1.0 && phase < PERIOD - RECOVERY) return;
+            if (phase > SETTLE + 1.0 && phase < PERIOD - RECOVERY
+                && (phase < PERIOD / 2.0 || phase > PERIOD / 2.0 + SETTLE + 1.0)) return;
             #1.0;
         end
     endtask
@@ -204,7 +207,7 @@ module seq_tb;
         hold_low(8.0 * PERIOD);
 
         if (checks == 0 || wakeups == 0) $fatal(1, "no checks or no wake-ups were made");
-        $display("checks = %0d, wake-ups = %0d", checks, wakeups);
+        $display("%0d checks, %0d wake-ups", checks, wakeups);
         $display("wake time from PD release to VALID: %0.1f to %0.1f ns", wake_min, wake_max);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
