@@ -1,4 +1,7 @@
 * wakeup_top: dolstep in power-down with the clock running, then PD released
+* ---------------------------------------------------------------------------
+* wakeup_top.sp  wake-up of the macro through its sequencer
+* ---------------------------------------------------------------------------
 .param pd_release   = 3.06u
 .param valid_cycles = 5
 .param en_time      = 10n
