@@ -17,7 +17,7 @@ LAYOUTS      := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $
 SEQ_RESULTS  := build/flow/sequencer/results/sky130hd/sequencer/base
 SEQ_PORTS    := VDD VSS CLK PD EN_BIAS RST_INT VALID
 
-.PHONY: kick-sweep all deps netlists layout test sim sine signoff seq-pd-current clean
+.PHONY: kick-sweep sndr-sweep all deps netlists layout test sim sine signoff seq-pd-current clean
 
 all: netlists
 
@@ -116,6 +116,16 @@ seq-pd-current: build/logic/sequencer.spice
 	@grep -E '^(pd_current_ua|leakage_ua) = [-0-9.e+]+$$' build/seq_pd_current/seq_pd_current.log \
 	    && grep -Eq '^pd_current_ua = ' build/seq_pd_current/seq_pd_current.log \
 	    || { echo "seq-pd-current: no pd_current_ua" >&2; exit 1; }
+
+# SNDR against amplitude on the model, one curve for each block results file
+# of python3 -m dolstep.blocks, outside CI
+SWEEP_BLOCKS  ?= $(wildcard build/blocks/*.json)
+SWEEP_SAMPLES ?= 32768
+
+sndr-sweep: deps
+	@test -n "$(SWEEP_BLOCKS)" || { echo "sndr-sweep: no block results, set SWEEP_BLOCKS" >&2; exit 1; }
+	$(PYTHON) -m dolstep.model sweep $(addprefix --blocks ,$(SWEEP_BLOCKS)) --samples $(SWEEP_SAMPLES) \
+	    --work build/sndr_sweep --csv build/sndr_sweep/sndr_sweep.csv --png build/sndr_sweep/sndr_sweep.png
 
 clean:
 	rm -rf build spec
