@@ -25,6 +25,12 @@ mkdir -p "$work"
 log="$work/seq_tb_$name.log"
 sources=("$design")
 
+# The sequencer bench needs a model that modulates, not a corner's fit, so
+# the model takes its parameters from the example block results of the tests.
+params="$work/seq_model_params.txt"
+python3 -m dolstep.fit tests/cases/blocks_tt_example.json -o "$params" > "$work/seq_fit.log" 2>&1 \
+    || { cat "$work/seq_fit.log" >&2; echo "seq_logic: model fit failed" >&2; exit 1; }
+
 # The flow's netlist has no power pins, so the kit models are used without them.
 if [[ "$name" == netlist ]]; then
     : "${PDK_ROOT:?PDK_ROOT is not set}"
@@ -34,10 +40,10 @@ fi
 
 # compile
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/seq_tb_$name.vvp" \
-    "${sources[@]}" logic/tb/seq_tb.sv
+    "${sources[@]}" logic/dolstep_model.sv logic/tb/seq_tb.sv
 
 # run
-vvp -n "$work/seq_tb_$name.vvp" | tee "$log"
+vvp -n "$work/seq_tb_$name.vvp" "+model_params=$params" | tee "$log"
 
 # both result lines are required
 for figure in failures unknown_outputs; do

@@ -25,6 +25,10 @@ module seq_tb;
     // pin of a real flop and by the gate delays of the netlist models.
     localparam real MIN_PULSE     = 3.0;
 
+    // DC input of the modulator model, and its BIT delay after the CLK fall
+    localparam real VIN           = 0.15;
+    localparam real BIT_DELAY     = 2.0;
+
     // wake-up rules
     localparam int  SYNC_CYCLES   = 2;
     localparam int  HOLD_CYCLES   = 2;
@@ -32,7 +36,8 @@ module seq_tb;
 
     logic clk = 1'b0;
     logic pd;
-    wire  en_bias, rst_int, valid;
+    real  vin = VIN;
+    wire  en_bias, rst_int, valid, bit_out;
 
     int  failures        = 0;
     int  unknown_outputs = 0;
@@ -43,9 +48,15 @@ module seq_tb;
     real released_at     = -1.0;
     real wake_min        = 1.0e9;
     real wake_max        = 0.0;
+    bit  bit_driven      = 0;
+    bit  reset_at_fall   = 0;
+    int  valid_ones      = 0;
+    int  valid_zeros     = 0;
 
-    // device under test
+    // device under test, driving the modulator model as it drives the core
     sequencer dut (.CLK(clk), .PD(pd), .EN_BIAS(en_bias), .RST_INT(rst_int), .VALID(valid));
+
+    dolstep_model model (.clk(clk), .en_bias(en_bias), .rst_int(rst_int), .vin(vin), .bit_out(bit_out));
 
     always #(PERIOD / 2.0) clk = ~clk;
 
@@ -91,6 +102,7 @@ module seq_tb;
         if (en_bias !== 1'b0 && en_bias !== 1'b1) unknown_outputs++;
         if (rst_int !== 1'b0 && rst_int !== 1'b1) unknown_outputs++;
         if (valid   !== 1'b0 && valid   !== 1'b1) unknown_outputs++;
+        if (bit_driven && bit_out !== 1'b0 && bit_out !== 1'b1) unknown_outputs++;
         if (en_bias !== expected_en_bias() || rst_int !== expected_rst_int() || valid !== expected_valid())
             fail($sformatf("%s: EN_BIAS=%b RST_INT=%b VALID=%b, expected %b %b %b (edge %0d after release)",
                            where, en_bias, rst_int, valid,
@@ -102,9 +114,18 @@ module seq_tb;
         check("after CLK rise");
     end
 
+    // The model holds y at +1 while its reset synchronizer is set, and
+    // registers BIT after every fall of CLK from its first one on.
     always @(negedge clk) begin
+        reset_at_fall = (rst_int !== 1'b0);
         #(SETTLE);
+        bit_driven = 1;
         check("after CLK fall");
+        if (reset_applied) begin
+            if (reset_at_fall && bit_out !== 1'b1) fail($sformatf("BIT=%b in reset, expected 1", bit_out));
+            if (valid === 1'b1 && bit_out === 1'b1) valid_ones++;
+            if (valid === 1'b1 && bit_out === 1'b0) valid_zeros++;
+        end
     end
 
     always @(posedge pd) begin
@@ -207,8 +228,10 @@ module seq_tb;
         hold_low(8.0 * PERIOD);
 
         if (checks == 0 || wakeups == 0) $fatal(1, "no checks or no wake-ups were made");
+        if (valid_ones == 0 || valid_zeros == 0) fail("the model never modulated while VALID was high");
         $display("%0d checks, %0d wake-ups", checks, wakeups);
         $display("wake time from PD release to VALID: %0.1f to %0.1f ns", wake_min, wake_max);
+        $display("model bits while VALID: %0d ones, %0d zeros", valid_ones, valid_zeros);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
