@@ -117,14 +117,20 @@ seq-pd-current: build/logic/sequencer.spice
 	    && grep -Eq '^pd_current_ua = ' build/seq_pd_current/seq_pd_current.log \
 	    || { echo "seq-pd-current: no pd_current_ua" >&2; exit 1; }
 
-# SNDR against amplitude on the model, one curve for each block results file
-# of python3 -m dolstep.blocks, outside CI
-SWEEP_BLOCKS  ?= $(wildcard build/blocks/*.json)
+SWEEP_CORNERS ?= tt ss_cold ff_hot
 SWEEP_SAMPLES ?= 32768
 
-sndr-sweep: deps
-	@test -n "$(SWEEP_BLOCKS)" || { echo "sndr-sweep: no block results, set SWEEP_BLOCKS" >&2; exit 1; }
-	$(PYTHON) -m dolstep.model sweep $(addprefix --blocks ,$(SWEEP_BLOCKS)) --samples $(SWEEP_SAMPLES) \
+# SNDR against amplitude on the model, outside CI. Each corner's block decks
+# run first through the sndr bench, and their results feed the sweep.
+sndr-sweep: deps netlists
+	@for corner in $(SWEEP_CORNERS); do \
+	    signoff sim $(CONFIG) sndr --corner $$corner --out build/sndr_sweep/blocks_$$corner \
+	        > build/sndr_sweep_blocks_$$corner.log 2>&1 \
+	        || { cat build/sndr_sweep_blocks_$$corner.log >&2; exit 1; }; \
+	done
+	$(PYTHON) -m dolstep.model sweep \
+	    $(foreach corner,$(SWEEP_CORNERS),--blocks build/sndr_sweep/blocks_$(corner)/spec/sndr/$(corner)/blocks.json) \
+	    --samples $(SWEEP_SAMPLES) \
 	    --work build/sndr_sweep --csv build/sndr_sweep/sndr_sweep.csv --png build/sndr_sweep/sndr_sweep.png
 
 clean:

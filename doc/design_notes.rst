@@ -2458,3 +2458,170 @@ modulator_neg reached DONE1 at every corner (4 and 3 of 16 missed at
 ss_cold before), the latest at 104.3 ns. The shorter comparisons cut the
 analysis time of every transistor run, to 11,315 s over the 55 runs
 against 17,641 s (3.41), and ota1_step at ss_cold to 981 s from 2097 s.
+
+3.43 Common-mode step convergence and crossings with the LVT equalizer
+----------------------------------------------------------------------
+
+cm_step was rerun on the circuit of 3.42 at 1e-4 and 3e-5 at every corner
+(``signoff sim`` of scratch copies, drawn comparator extracted, other
+blocks schematic, five to eight runs sharing the machine), against the
+deck's 3e-4 in the clean-clone run of 3.42. The figures are given in the
+following table, in mV of cm_error_mv.
+
+=========  =====  =====  =====  ==============
+Corner     3e-4   1e-4   3e-5   Tenth of margin
+=========  =====  =====  =====  ==============
+tt         5.64   15.50  4.72   4.4
+ss_cold    18.74  19.11  19.09  3.1
+ff_hot     15.84  14.67  12.94  3.4
+=========  =====  =====  =====  ==============
+
+Made ten times tighter, the figure moves by 0.92, 0.35 and 2.9 mV, each
+within a tenth of its margin, so cm_step at 3e-4 is converged by the
+project's rule and cm_stability is met at every corner. The tt run at 1e-4
+reads 10 mV above both of its neighbours, so the figure is not monotonic in
+the tolerance. Its cause was not traced. The figure stays well inside the
+50 mV row at every tolerance. cm_step stays at 3e-4. The 1e-4 and 3e-5 runs took 790 to 907 s
+and about twice that of analysis.
+
+ota1_step was rerun at the three crossings of ``make crossings`` on the same
+circuit at the deck's 1e-5. The figures are given in the following table.
+
+======================  =======  ===========  =================  ============
+Crossing                done_ns  residual_mv  wrong_decision_mv  done_drop_mv
+======================  =======  ===========  =================  ============
+ff, 1.62 V, 125 C       56.3     0.211        0.254              +0.123
+ss, 1.62 V, -40 C, low  78.7     0.551        0.404              +0.044
+ff, 1.98 V, 125 C, high 45.5     0.608        0.315              -0.211
+======================  =======  ===========  =================  ============
+
+Every step reached DONE1 within 110 ns at every crossing (the slow one
+missed it with the standard-threshold equalizer, 3.39). ota1_residual is
+missed by 8 uV at ff_hot with high passives. Its cause was not traced, and
+the miss is listed (corner_crossings).
+
+4. Model, sequencer and top level
+=================================
+
+4.1 Block decks
+---------------
+
+``python3 -m dolstep.blocks`` runs ten short decks at a corner, one after
+another, from the netlist that signoff gives the bench (the drawn
+comparator extracted, the rest schematic): the clock generator's phase
+windows, the comparator with each control in a loop at a fixed 5 mV input,
+the comparator offset by bisection, a .noise run of the preamp, the
+comparator's input capacitance, the charge of every level of both drivers
+at three output levels, the charge of the DONE switch, the drift of an
+isolated virtual ground, and one MIM unit. Together they took 57 to 70 s
+alone at each corner. The second OTA uses the same comparator cell, so its
+offset, noise and input capacitance are those of the drawn comparator.
+
+The comparison period reads 4.05 ns at ss_cold, above the 3.3 ns that the
+plan allowed, and 2.61 and 2.11 ns at tt and ff_hot. The plan's count of
+29 comparisons still fits, because the first decision comes 2.4 ns after
+PH2D and the window is 122 ns. The noise estimate integrates the preamp's
+output noise from 1 kHz to 100 GHz and divides by its 1 kHz gain (3.3 to
+3.8). The latch's noise is left out, so the figure (0.19 to 0.28 mV) is
+low, and the model's SNDR keeps about 6 dB of margin at ten times this
+sigma (63 dB at ss_cold, from the model with the sigma scaled).
+
+The block results and the fit first disagreed on the order of the levels.
+The decks wrote one row for each AMP bit, bit 0 the coarsest, as the
+control netlists number them, and the fit read the rows finest first. The
+fit now reads AMP-bit order and refuses rows that do not fall from bit 0.
+Both agree that a CMP_P pulse pulls OUTP - OUTN down, so its charges are
+negative.
+
+4.2 Model and SNDR
+------------------
+
+logic/dolstep_model.sv puts each integration's charge packet on the
+virtual ground and runs the staircase as ota_control4 and ota_control2 do,
+one decision every fitted comparison period from the fitted first
+decision. An integration whose decisions do not fit in the phase window
+stops there and leaves its residual on the isolated node. With the block
+results of the three corners (``signoff sim`` of the sndr bench, 2^15
+samples at -3 dBFS), the model reads 69.9, 69.8 and 68.8 dB at tt, ss_cold
+and ff_hot, so peak_sndr and its stretch row are met. With ideal parameters
+it reads 71.1 dB, the figure of the plan's difference equations.
+
+4.3 Tracking and the transistor run
+-----------------------------------
+
+modulator_dc is a command bench. It runs the block decks, fits the model,
+runs the whole-core deck, takes the deck's figures as before, and replays
+the core's 16 bits through the model at the same input. track_rms_mv
+compares the model's v1 with the core's Vo1 sampled 3 ns before the end of
+each Phi2. Replayed on the clean-clone records of 3.42 with each corner's
+block results, it reads 0.45, 0.63 and 1.15 mV at tt, ss_cold and ff_hot,
+against the 3 mV row, and the model's own quantizer agrees with every
+replayed bit.
+
+The transistor run was checked for convergence at 3e-4 with bypass, 1e-4
+without, and 3e-5 (``signoff sim`` of scratch copies). Every tolerance
+gives the same bits. The sampled Vo1 is given as the rms difference
+between runs in the following table, in mV.
+
+=========  ================  ============  ============
+Corner     3e-4 against 1e-4 1e-4 / 3e-5   3e-4 / 3e-5
+=========  ================  ============  ============
+tt         0.63              0.73          0.62
+ss_cold    0.58              (not run)     (not run)
+ff_hot     0.49              0.54          0.81
+=========  ================  ============  ============
+
+No pair agrees within the 0.3 mV asked, and 1e-4 agrees no better with 3e-5
+than 3e-4 does. The difference is the size of the finest step on Vo1
+(about 0.3 mV times 1.3), so each tolerance ends the staircases at other
+points within their last step. track_rms_mv against the 3e-5 runs reads
+0.48 and 0.86 mV at tt and ff_hot. The deck stays at 3e-4 with bypass,
+because a tighter run costs 1400 to 2360 s of analysis and is not closer,
+and the convergence of the transistor run is listed
+(model_tracking_convergence). The ss_cold run at 3e-5 was not finished at
+the time of this note.
+
+4.4 Planted circuit fault
+-------------------------
+
+The circuit fault must move a figure of the model past its row. The
+model, with a corner's block results scaled by hand, showed which
+parameters matter at ss_cold. Ten times the comparator noise gives 63 dB,
+a comparison period 1.6 times longer gives 63 dB, and every level's charge
+at a quarter gives 71 dB (more, finer steps that still fit the window),
+while level 1 at 0.3 and 0.2 of its charge gives 54 and 26 dB, and level 2
+at 0.25 gives 56 dB. A starved preamp therefore cannot be the fault. Slips
+of single device sizes were then run through the sndr bench at every
+corner:
+
+- level-2 sinks of pulse_driver4 at L = 7.6 um for 1.9 um: 69.2, 68.3 and
+  68.9 dB at tt, ss_cold and ff_hot, not caught;
+- the same at L = 19 um: 68.9, 62.5 and 68.3 dB, not caught;
+- level-1 drain switches at L = 2 um for 0.5 um: 68.0, 70.4 and 70.1 dB,
+  not caught;
+- the same at L = 3.5 um: 70.6 dB at tt, 66.7 dB at ss_cold, and at ff_hot
+  level 1 fell below level 2, which the block decks refuse;
+- the same at L = 5 um: 27.1 dB at ss_cold, and level 1 below level 2 at
+  tt, which the block decks refuse.
+
+The last one is the planted fault (tests/faults/driver_level1_switch_length.patch).
+It moves sndr_db to 27 dB at the worst corner, and at the other corners the
+block decks stop the bench because the driver's level 1 delivers less than
+level 2.
+
+4.5 Sequencer and wake-up
+-------------------------
+
+The sequencer is five flip-flops on the rise of CLK with PD as their
+asynchronous reset. The stock flow placed and routed it in 11 cells (four
+dfrtp_1, one dfstp_1, three inv_1 and a clock tree of three clkbuf_1) with
+no DRC violation, 122 ns of setup slack and 0.18 ns of hold slack at the
+worst of its slow and fast corners with a 5% derate, in about 70 s on one
+core. seq_logic ran 7534 checks over 264 wake-ups with no failure and no
+unknown output, on the RTL and on the routed netlist with the kit's unit
+delays. The routed netlist, converted to SPICE, draws 0.43 uA at ff_hot with
+CLK running. The wakeup bench runs the top level through it: wake_ns read
+1190.8, 1191.3 and 1190.6 ns at tt, ss_cold and ff_hot, and pd_current_ua
+8.57 uA at ff_hot, against 8.14 uA without the sequencer (scratch runs of
+``signoff sim``). Four cycles and the clock-to-output delay exceed 1 us, so
+the stretch row of 1 us cannot be met by this sequence.

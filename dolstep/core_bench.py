@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,15 +17,25 @@ from .records import RecordError, read_wrdata, sample
 from .spice import SpiceError, environment, expand, run
 
 ROOT = Path(__file__).resolve().parent.parent
+DECK_FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 
 # ---------------------------------------------------------------- transistors
 def core_run(deck, folder, reset_cycles, cycles, vdd):
     """Run the whole-core deck and take the modulator figures from its record."""
     body = expand(ROOT / deck, ROOT)
-    run(folder, body, title=f"{Path(deck).stem}: whole core", name="run")
+    log = run(folder, body, title=f"{Path(deck).stem}: whole core", name="run")
     record = read_wrdata(folder / "record.txt")
-    figures = modulator_figures(record, reset_cycles, cycles, vdd)
+
+    # figures the deck prints itself (power), then those of its record
+    figures = {}
+    for line in log.splitlines():
+        found = DECK_FIGURE.match(line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    if "power_mw" not in figures:
+        raise RecordError(f"{folder / 'run.log'}: the deck printed no power_mw")
+    figures.update(modulator_figures(record, reset_cycles, cycles, vdd))
     figures["cpu_s"] = cpu_seconds(folder / "run.log")
     return record, figures
 

@@ -1,0 +1,202 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  Dolstep second-order delta-sigma modulator datasheet
+.. ---------------------------------------------------------------------------
+
+=======================================================
+Dolstep: second-order CB-OTA delta-sigma modulator
+=======================================================
+
+1. Description
+==============
+
+Dolstep is a SKY130 hard macro for phase-current and battery-sense channels.
+It is a second-order, single-loop, single-bit switched-capacitor delta-sigma
+modulator, clocked at 4 MHz with an oversampling ratio of 64, which gives a
+31.25 kHz band. Full scale is ±0.6 V differential, set by the reference
+levels VREFP and VREFN. Both integrators use dynamic comparator-based OTAs
+(CB-OTAs). Each OTA fires a comparator on its virtual ground, injects a
+current pulse toward zero, lowers the pulse amplitude after every zero
+crossing, and raises DONE after the crossing at the finest step. The first
+OTA has four amplitude steps and the second has two. There is no output
+precharge and no static amplifier current.
+
+A power-down sequencer of sky130_fd_sc_hd cells enables the bias, holds the
+integrators in reset for two cycles and raises VALID. The macro runs from
+1.62 to 1.98 V and from -40 to 125 C.
+
+1.1 Block diagram
+-----------------
+
+The macro contains the following blocks. The xschem symbol of the top level
+is xschem/dolstep.sym.
+
+::
+
+                      PD ──► sequencer ──► EN_BIAS, RST_INT ──┐       VALID ◄──┘
+                                 ▲                             ▼
+   CLK ──────────────────────────┴──► clockgen ── PH1, PH1D, PH2, PH2D, STROBE
+                                                   │
+   IBIAS ─► bias ── VB_PRE, VBP, VREF_CM ──► ota1, ota2, cmfb
+                                                   │
+   VINP/VINN ─► integrator1 ── Vo1 ──► integrator2 ── Vo2 ──► quantizer ──► BIT
+   VREFP/VREFN   Cs1 0.25 pF, Ci1 1 pF    Cs2 0.2 pF, Cd2 0.05 pF,
+   VCM           ota1 (4 steps)           Ci2 0.4 pF, ota2 (2 steps)
+         ▲                      ▲
+         └────── y (DAC) ───────┘
+
+Each OTA is a comparator (LVT PMOS preamp before a StrongARM latch), a
+control netlist of sky130_fd_sc_hd cells with two delay lines, a pulse driver
+with binary-weighted current cells, and a switched-capacitor CMFB. The loop
+is a CIFB structure with non-delaying integrators and one cycle of delay in
+the quantizer:
+
+::
+
+   v1[n]   = v1[n-1] + g1 (u[n] - Vr y[n])
+   v2[n]   = v2[n-1] + g2 (v1[n] - g1 Vr y[n])
+   y[n+1]  = sgn(v2[n])
+
+with g1 = Cs1/Ci1 = 0.25, g2 = Cs2/Ci2 = 0.5 and Vr = 0.6 V.
+
+2. Pins
+=======
+
+The pins of the top level ``dolstep`` are given in the following table.
+
+========== ========= ==========================================================
+Pin        Direction Function
+========== ========= ==========================================================
+VDD, VSS   supply    1.62 to 1.98 V
+CLK        input     4 MHz clock, Phi1 is CLK high; runs in power-down too
+PD         input     power-down, active high; asynchronous
+VINP, VINN input     differential input, common mode VCM
+VREFP      input     1.2 V reference (DAC high level)
+VREFN      input     0.6 V reference (DAC low level and virtual-ground common mode)
+VCM        input     0.9 V common-mode reference
+IBIAS      input     10 µA bias current into the macro
+BIT        output    modulator output, changes about 2 ns after the fall of CLK
+VALID      output    high once the integrators have left reset
+========== ========= ==========================================================
+
+3. Operating conditions
+=======================
+
+The conditions under which every figure of section 4 holds are given in the
+following table. The three corners of sign-off are the combinations named in
+the last column.
+
+=================== ============== ======= =========================================
+Condition           Range          Unit    Sign-off corners
+=================== ============== ======= =========================================
+Supply VDD          1.62 to 1.98   V       tt 1.8, ss_cold 1.62, ff_hot 1.98
+Temperature         -40 to 125     C       tt 27, ss_cold -40, ff_hot 125
+Process             ss, tt, ff             ss_cold with resistors and MIM high, ff_hot low
+Clock               4              MHz     duty cycle 50%, edges 0.2 ns
+Input common mode   VCM ± 0.05     V       VCM = 0.9 V
+Bias current        10             µA      from a source of 10 MΩ or more
+=================== ============== ======= =========================================
+
+4. Electrical characteristics
+=============================
+
+Every row of the specification is judged by ``signoff run
+signoff/dolstep.toml`` at the three corners of section 3. The whole-core
+benches run on transistors: every block is its schematic with junction
+areas and estimated wire loads, except the first OTA's comparator, which is
+drawn and simulated from its capacitance-only extraction. The SNDR rows run
+on the real-number model with parameters fitted at that corner from short
+block decks of the same netlists (section 4.2). The drawn cells are judged
+alone in signoff/comparator.toml and signoff/pulse_driver4.toml.
+
+4.1 Sign-off tables
+-------------------
+
+The tables below give the minimum, the typical (tt) and the maximum of each
+row over the corners, with its limit and the source of the figure. They are
+generated by tools/datasheet_tables.py from the spec/values.csv of the
+sign-off run named in their last column, and are not edited by hand.
+
+.. include:: datasheet_tables.rst
+
+4.2 Model parameters
+--------------------
+
+The model's parameters are fitted at each corner from the block decks of
+``python3 -m dolstep.blocks``, which the ``sndr`` and ``modulator_dc``
+benches run before their own work. The comparator noise is an
+input-referred white source whose sigma is an estimate from .noise of the
+preamp (its output noise integrated over frequency, divided by its gain),
+with the latch noise left out. The figures are given in the following
+table, from the ``sndr`` runs of the sign-off run of section 9.
+
+.. include:: datasheet_model.rst
+
+5. Timing and sequencing
+========================
+
+One conversion cycle is one period of CLK. The first integrator integrates
+in Phi2 (CLK low) and the second in Phi1 (CLK high). The quantizer strobes
+on DONE2, and BIT changes about 2 ns after the fall of CLK, so the host
+samples it on the rise of CLK. BIT is +1 while the integrators are in reset.
+
+The sequencer is five flip-flops of sky130_fd_sc_hd cells clocked on the
+rise of CLK, with PD as their asynchronous reset. Its sequence after the
+release of PD is given in the following table, in rising CLK edges counted
+from the release.
+
+===== ================================================================
+Edge  Event
+===== ================================================================
+1     first synchronizer stage takes the release
+2     EN_BIAS rises (second synchronizer stage); bias and clock generator start
+4     RST_INT falls, two full cycles after EN_BIAS; the core leaves reset at the next rise of PH2
+5     VALID rises
+===== ================================================================
+
+The wake-up time from the release of PD to VALID is therefore 4 to 5 clock
+cycles (1.0 to 1.25 µs at 4 MHz), depending on where the release falls in
+its cycle. The core's reset synchronizer samples RST_INT on the rise of PH2,
+half a cycle away from the edge on which RST_INT changes. The 1 µs stretch
+row cannot be met with this sequence, because four cycles plus the
+clock-to-output delay exceed 1 µs.
+
+6. Power-down
+=============
+
+While PD is high, EN_BIAS is low, so the bias, the preamp tails and the
+clock generator are off, the integrators are held in reset and VALID is low.
+CLK keeps running. The CMFB's sink bias is held by the replica bias, so the
+output common modes are restored before VALID. The power-down current at
+ff_hot is given in table 4.1 (row power_down_current), with the
+sequencer's cells leaking and clocked. The sequencer alone draws about
+0.43 µA at ff_hot with CLK running (``make seq-pd-current``, a schematic
+run outside CI).
+
+7. Typical performance curves
+=============================
+
+The curves below are made by tools/plots.py from the runs named in their
+titles.
+
+.. image:: model_spectrum.png
+
+.. image:: sndr_sweep.png
+
+.. image:: ota1_staircase.png
+
+8. Layout
+=========
+
+The first OTA's comparator and pulse_driver4 are drawn in Magic Tcl
+(layout/comparator.tcl and layout/pulse_driver4.tcl). Both pass DRC and LVS
+in their own sign-off configurations, and both are extracted with
+capacitance only. The comparator's extraction is simulated in every
+whole-core bench. pulse_driver4's extraction is judged alone, because its
+drawn one-shot pulse is about twice as wide as on the schematic, and the
+whole-core benches keep its schematic. The sequencer is placed and routed
+by the kit's stock OpenROAD flow (``seq_flow`` bench). The rest of the macro
+is not drawn.
+
+.. image:: comparator_layout.png
+
+.. image:: pulse_driver4_layout.png

@@ -9,11 +9,15 @@ injects a current pulse toward zero, lowers the pulse amplitude after every
 zero crossing, and raises DONE after the crossing at the finest step. The
 first OTA has four amplitude steps and the second has two.
 
-The core (`dolstep_core`) is built on transistors. The first OTA's
-comparator is drawn in Magic and every bench simulates its capacitance-only
-extraction; the other blocks, pulse_driver4 among them, are schematics. The
-real-number model, the power-down sequencer and the datasheet are not built
-yet, and nothing here is signed off.
+The macro (`dolstep`) is the core (`dolstep_core`) on transistors with a
+power-down sequencer of sky130_fd_sc_hd cells, placed and routed by the
+kit's stock OpenROAD flow. The first OTA's comparator is drawn in Magic and
+every bench simulates its capacitance-only extraction; the other blocks,
+pulse_driver4 among them, are schematics. A real-number SystemVerilog model
+(logic/dolstep_model.sv), fitted at each corner from short block decks,
+carries the SNDR rows. The datasheet is doc/datasheet.rst. Nothing here is
+signed off: the last `signoff run` of signoff/dolstep.toml ends in
+SIGNOFF OPEN.
 
 ## 1. Block diagram
 
@@ -85,21 +89,26 @@ standard devices.
 
 ## 2. Ports
 
-The ports of `dolstep_core` are given in the following table.
+The ports of the macro `dolstep` (spice/dolstep.spice, symbol
+xschem/dolstep.sym) are given in the following table.
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| CLK | input | 4 MHz clock, Phi1 is CLK high |
-| EN_BIAS | input | enables the bias and the clock generator |
-| RST_INT | input | integrator reset, released on the rise of PH2 |
+| CLK | input | 4 MHz clock, Phi1 is CLK high; runs in power-down too |
+| PD | input | power-down, active high, asynchronous |
 | VINP, VINN | input | differential input, common mode VCM |
 | VREFP, VREFN, VCM | input | 1.2 V, 0.6 V and 0.9 V references from the bench |
 | IBIAS | input | 10 µA bias current from the bench |
 | BIT | output | modulator output, changes after the fall of CLK |
+| VALID | output | high once the integrators have left reset |
 
-Until the sequencer exists, the benches drive EN_BIAS and RST_INT directly,
-with reset held for more than two cycles after EN_BIAS.
+The sequencer (logic/sequencer.sv) synchronizes the release of PD in two
+flip-flops, raises EN_BIAS, holds RST_INT for two full cycles after it,
+and raises VALID one cycle after the release of RST_INT, 4 to 5 cycles
+after the release of PD. PD drops EN_BIAS and VALID and sets RST_INT at
+once. The benches of the core alone (ota1_step, offset, cm_step and the
+modulator runs) drive EN_BIAS and RST_INT of `dolstep_core` directly.
 
 ## 3. Results
 
@@ -221,8 +230,10 @@ time stays listed (signoff/pending, ci_time).
 ## 4. Set-up and use
 
 The project needs these tools on PATH: `signoff` (the sign-off command of
-this machine, which judges every row), ngspice 45, xschem, Icarus Verilog and
-Python 3 and Magic, with the SKY130A kit under `$PDK_ROOT`. Only a last line of
+this machine, which judges every row), ngspice 45, xschem, Icarus Verilog,
+Magic, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout and
+Python 3 (numpy, pytest, matplotlib), with the SKY130A kit under
+`$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -236,8 +247,10 @@ Other targets are given in the following table.
 
 | Command | Does |
 |---|---|
-| `make netlists` | xschem netlists of the leaf cells and SPICE of the control Verilog, in build/ |
+| `make netlists` | xschem netlists of the leaf cells, SPICE of the control Verilog, the drawn cells' GDS, and the routed sequencer from the stock flow converted to SPICE, in build/ |
 | `make sim BENCH=ota1_step CORNER=ss_cold` | one bench at one corner |
+| `make sndr-sweep` | SNDR against input amplitude on the model at each corner, after that corner's block decks, outside CI |
+| `make seq-pd-current` | supply current of the routed sequencer alone in power-down at ff_hot, outside CI |
 | `make layout` | GDS of the drawn cells from layout/*.tcl, in build/layout (also part of `make netlists`) |
 | `make signoff` | `signoff run signoff/dolstep.toml`, every row at every corner |
 | `make crossings` | each block's shortest bench at the three crossing corners of crossings/, outside CI |
@@ -251,9 +264,6 @@ Every row that is not met and every part not built yet is listed with its
 reason in signoff/pending, which CI prints. The design failures met so far
 are in doc/design_notes.rst, and the review cases in doc/design_review.rst.
 
-The sequencer is not built. It must synchronize the PD release in two
-cycles, hold RST_INT for two full cycles after EN_BIAS rises (5 to 6 cycles
-from the release, at most 1.5 µs), and raise VALID one cycle after the reset
-release. The wakeup bench then reads the common modes at VALID, and its rows
-fail when an output common mode is more than 0.1 V from VCM or the Vg1 common
-mode more than 50 mV from VREFN.
+The datasheet is doc/datasheet.rst. Its tables are generated by
+tools/datasheet_tables.py from a sign-off run, and its curves by
+tools/plots.py.
