@@ -200,3 +200,65 @@ is not drawn.
 .. image:: comparator_layout.png
 
 .. image:: pulse_driver4_layout.png
+
+9. Verification
+===============
+
+9.1 Corners and mismatch
+------------------------
+
+Every row is run at the three corners of section 3 by ``signoff run
+signoff/dolstep.toml``. The input offset is taken from 30 fixed-seed
+mismatch samples of the schematic at tt. The drawn comparator and
+pulse_driver4 pass DRC and LVS and their own rows in signoff/comparator.toml
+and signoff/pulse_driver4.toml. The sequencer's logic bench runs on its RTL
+in Icarus around the model, and the stock flow reports its routing and its
+slack at its own slow and fast corners.
+
+9.2 Crossings
+-------------
+
+Each block's shortest bench was run outside CI at the crossings of the
+ranges (``make crossings``: ff at 1.62 V and 125 C, ss at -40 C with low
+passives, ff at 1.98 V and 125 C with high passives). ota1_step, with the
+present comparator, met ota1_done_time at all three and ota1_residual at
+two, and missed it at the third by 8 µV (0.608 mV, design notes 3.43). The
+other benches met their rows there with an earlier comparator drawing
+(design notes 3.22) and were not rerun.
+
+9.3 Planted faults
+------------------
+
+Each fault is a patch applied to a copy, and ``signoff run`` reruns its row
+at every corner. The faults are given in the following table.
+
+========================================== ============================================= =========================
+Patch                                      Slip                                          Caught by
+========================================== ============================================= =========================
+tests/faults/bias_replica_width.patch      bias replica diode ten times too wide         finest_step_direction
+tests/faults/comparator_gate_via.patch     missing gate via in the drawn comparator      LVS (comparator.toml)
+tests/faults/preamp_bias_diode_width.patch preamp tail bias diode 16 times too wide     peak_sndr (model)
+tests/faults/sequencer_valid_early.patch   VALID one cycle early                         sequencer_bench
+========================================== ============================================= =========================
+
+9.4 Not run or not met
+----------------------
+
+The following are not covered, or not met, and are listed in
+signoff/pending where they are rows.
+
+- The whole-core benches simulate pulse_driver4's schematic, not its
+  extraction (layout_pulse_driver4).
+- ota1_wrong_decision and ota1_done_drop are missed (decisions of the wrong
+  sign after the kick at the end of each pulse, and a move of Vg1 after the
+  last decision at ff_hot).
+- finest_step_vbn_shift_size is missed at ss_cold on the extracted driver.
+- The modulator_dc transistor run agrees with tighter tolerances within
+  0.5 to 0.8 mV rms of sampled Vo1, not the 0.3 mV asked
+  (model_tracking_convergence).
+- The comparator noise in the model leaves out the latch's noise, and the
+  model has no CMFB charge sharing, quantizer offset or decision time that
+  depends on overdrive.
+- The sequencer's SPICE has no routing parasitics, and the logic bench of
+  its routed netlist (unit delays, no SDF) is run outside CI.
+- The 1 µs wake-up stretch row is missed (section 5).

@@ -2546,6 +2546,17 @@ samples at -3 dBFS), the model reads 69.9, 69.8 and 68.8 dB at tt, ss_cold
 and ff_hot, so peak_sndr and its stretch row are met. With ideal parameters
 it reads 71.1 dB, the figure of the plan's difference equations.
 
+``make sndr-sweep SWEEP_SAMPLES=16384`` ran the sndr bench's block decks at
+each corner and then the model from -80 to 0 dBFS with 2^14 samples
+(build/sndr_sweep/sndr_sweep.csv, doc/sndr_sweep.png). The peaks were
+70.1 dB at -3 dBFS at tt, 70.0 dB at -2 dBFS at ss_cold and 69.2 dB at
+-2 dBFS at ff_hot. At -3 dBFS ff_hot read 66.5 dB with 2^14 samples against
+68.8 dB with the bench's 2^15, so a single record scatters by about 2 dB.
+Every corner falls to 32 to 35 dB at 0 dBFS, which was not traced further
+(a single-bit loop is expected to overload there), and SNDR rises by about
+10 dB per 10 dB of input from -60 dBFS
+up. At -80 dBFS the tone is below the noise (-5 to -4 dB).
+
 4.3 Tracking and the transistor run
 -----------------------------------
 
@@ -2590,7 +2601,7 @@ parameters matter at ss_cold. Ten times the comparator noise gives 63 dB,
 a comparison period 1.6 times longer gives 63 dB, and every level's charge
 at a quarter gives 71 dB (more, finer steps that still fit the window),
 while level 1 at 0.3 and 0.2 of its charge gives 54 and 26 dB, and level 2
-at 0.25 gives 56 dB. A starved preamp therefore cannot be the fault. Slips
+at 0.25 gives 56 dB. A larger noise alone therefore cannot fail the row. Slips
 of single device sizes were then run through the sndr bench at every
 corner:
 
@@ -2604,10 +2615,26 @@ corner:
 - the same at L = 5 um: 27.1 dB at ss_cold, and level 1 below level 2 at
   tt, which the block decks refuse.
 
-The last one is the planted fault (tests/faults/driver_level1_switch_length.patch).
-It moves sndr_db to 27 dB at the worst corner, and at the other corners the
-block decks stop the bench because the driver's level 1 delivers less than
-level 2.
+The last one moved sndr_db to 27 dB at ss_cold, but at tt and ff_hot the
+block decks stop the bench, and signoff counts a fault as caught only where
+its row goes from pass to fail with a value, so the clean-clone run of
+16:51:59 reported it as not caught. A starved preamp was then tried in the
+bias block, where the diode of the preamp tail bias is a quarter of the
+tail's width (W = 1 um):
+
+- diode at W = 10 um: the loop decks at ss_cold made fewer than their nine
+  decisions in 50 ns, so the bench stopped. The loop decks now run 90 ns, so
+  that a loop of up to 10 ns is still measured, and then read 4.21, 5.95
+  and 3.87 ns at tt, ss_cold and ff_hot (2.61, 4.05 and 2.11 ns before),
+  with noise sigmas of 0.30, 0.28 and 0.33 mV, and sndr read 67.9, 66.9 and
+  70.0 dB, not caught;
+- diode at W = 16 um, four times the tail where it should be a quarter:
+  comparison periods of 5.04, 6.82 and 4.81 ns and sndr of 68.4, 56.9 and
+  69.2 dB, caught at ss_cold.
+
+The last one is the planted fault (tests/faults/preamp_bias_diode_width.patch).
+Its comparisons at ss_cold are 1.7 times longer, so the first OTA's
+staircases no longer fit in the phase, as the model's cut-off predicts.
 
 4.5 Sequencer and wake-up
 -------------------------

@@ -25,7 +25,7 @@ LEVEL_TAGS     = ("lo", "mid", "hi")
 LOOP_INPUT     = 5e-3
 LOOP_DECISIONS = 9          # fewest decisions, so at least 8 periods
 PHI_RISE       = 2e-9
-LOOP_STOP      = 50e-9
+LOOP_STOP      = 90e-9       # still nine decisions at a 10 ns loop
 
 # input-capacitance deck: bench clocks of COMPARE_PERIOD, windows of whole
 # periods that start where the latch has just decided
