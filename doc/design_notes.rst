@@ -2359,17 +2359,17 @@ The wrong decisions of each are given in the following table as the Vg1
 of each wrong decision in mV. The last column is a wrong decision of the
 whole OTA at -0.51 mV that the replay of the drawn netlist does not make.
 
-=====================  ==============  ===========  ==================  ============  ============
-Copy                   tt, two large   tt, last     ff_hot, 625 to      ss_cold,      ss_cold,
-                       steps           decision     680 ns              large step    -0.51 mV
-=====================  ==============  ===========  ==================  ============  ============
-As drawn               -5.11, +3.46    +0.27        +0.42, -0.13        +5.94         none
-x2                     none            +0.27        +0.42, -0.13        +5.94         none
-x4                     none            +0.27        +0.42, +0.84, -0.13 +5.94         -0.51
-x4, NMOS 1.68 um       none            +0.27        +0.84, -0.13        +5.94         -0.51
-x2, LVT, drawn widths  none            +0.27        +0.84, -0.13        none          none
-x2, LVT, wider         none            +0.27        -0.13               none          none
-=====================  ==============  ===========  ==================  ============  ============
+=====================  ==============  ===========  ===================  ============  ============
+Copy                   tt, two large   tt, last     ff_hot, 625 to       ss_cold,      ss_cold,
+                       steps           decision     680 ns               large step    -0.51 mV
+=====================  ==============  ===========  ===================  ============  ============
+As drawn               -5.11, +3.46    +0.27        +0.42, -0.13         +5.94         none
+x2                     none            +0.27        +0.42, -0.13         +5.94         none
+x4                     none            +0.27        +0.42, +0.84, -0.13  +5.94         -0.51
+x4, NMOS 1.68 um       none            +0.27        +0.84, -0.13         +5.94         -0.51
+x2, LVT, drawn widths  none            +0.27        +0.84, -0.13         none          none
+x2, LVT, wider         none            +0.27        -0.13                none          none
+=====================  ==============  ===========  ===================  ============  ============
 
 At ss_cold, 1.62 V and -40 C the preamp's common mode sits at about 0.9 V,
 where the standard-threshold equalizer hardly conducts even with ENPB at
@@ -2487,13 +2487,13 @@ and about twice that of analysis.
 ota1_step was rerun at the three crossings of ``make crossings`` on the same
 circuit at the deck's 1e-5. The figures are given in the following table.
 
-======================  =======  ===========  =================  ============
-Crossing                done_ns  residual_mv  wrong_decision_mv  done_drop_mv
-======================  =======  ===========  =================  ============
-ff, 1.62 V, 125 C       56.3     0.211        0.254              +0.123
-ss, 1.62 V, -40 C, low  78.7     0.551        0.404              +0.044
-ff, 1.98 V, 125 C, high 45.5     0.608        0.315              -0.211
-======================  =======  ===========  =================  ============
+=======================  =======  ===========  =================  ============
+Crossing                 done_ns  residual_mv  wrong_decision_mv  done_drop_mv
+=======================  =======  ===========  =================  ============
+ff, 1.62 V, 125 C        56.3     0.211        0.254              +0.123
+ss, 1.62 V, -40 C, low   78.7     0.551        0.404              +0.044
+ff, 1.98 V, 125 C, high  45.5     0.608        0.315              -0.211
+=======================  =======  ===========  =================  ============
 
 Every step reached DONE1 within 110 ns at every crossing (the slow one
 missed it with the standard-threshold equalizer, 3.39). ota1_residual is
@@ -2574,13 +2574,13 @@ without, and 3e-5 (``signoff sim`` of scratch copies). Every tolerance
 gives the same bits. The sampled Vo1 is given as the rms difference
 between runs in the following table, in mV.
 
-=========  ================  ============  ============
-Corner     3e-4 against 1e-4 1e-4 / 3e-5   3e-4 / 3e-5
-=========  ================  ============  ============
-tt         0.63              0.73          0.62
-ss_cold    0.58              (not run)     (not run)
-ff_hot     0.49              0.54          0.81
-=========  ================  ============  ============
+=========  =================  ============  ============
+Corner     3e-4 against 1e-4  1e-4 / 3e-5   3e-4 / 3e-5
+=========  =================  ============  ============
+tt         0.63               0.73          0.62
+ss_cold    0.58               (not run)     (not run)
+ff_hot     0.49               0.54          0.81
+=========  =================  ============  ============
 
 No pair agrees within the 0.3 mV asked, and 1e-4 agrees no better with 3e-5
 than 3e-4 does. The difference is the size of the finest step on Vo1
@@ -2652,3 +2652,19 @@ CLK running. The wakeup bench runs the top level through it: wake_ns read
 8.57 uA at ff_hot, against 8.14 uA without the sequencer (scratch runs of
 ``signoff sim``). Four cycles and the clock-to-output delay exceed 1 us, so
 the stretch row of 1 us cannot be met by this sequence.
+
+4.6 Clean-clone run with the model, sequencer and top level
+------------------------------------------------------------
+
+The clean-clone ``.ci/run`` started at 16:51:59, with the first model
+fault of 4.4, ended in SIGNOFF FAIL for dolstep, because that fault was
+not caught with a value at every corner. With the fault of the starved
+preamp bias and the longer loop decks, the clean-clone run from 17:49:14 to
+18:20:57 (31.7 minutes, at most eight simulations at once) ended in
+SIGNOFF PASS for comparator, SIGNOFF OPEN for pulse_driver4 and dolstep,
+with every fault caught and every row met before met again. The deck runs
+of signoff/dolstep.toml took 11,406 s of analysis over 55 runs, the
+longest ota1_step at ss_cold (1075 s), and the block decks of modulator_dc
+and sndr 68 to 86 s of wall time at each corner. The README's tables are
+made from this run.
+

@@ -244,9 +244,10 @@ Case Severity  Failing case                                 Fix or reason for no
 W1   serious   In power-down the ramp node floats, and the  RST holds the ramp at VSS (3.37). Not kept.    ``wakeup`` pd_current_ua at ff_hot
                squaring inverter can rest mid-rail and draw
                crowbar current, near the 10 uA row.
-W2   serious   The development time is the ready line      Seen in the whole OTA: 0.44 ns at ff_hot and   ota1_step, the offset samples (3.37);
-               minus a bias-tracking hold-off, which do not 12 offset samples spread wider (6.56 against   version F not kept
-               track, and it is shortest at ff and -40 C.   5.03 mV sigma). A wait ramp was added (G).
+W2   serious   The development time is the ready line       Seen in the whole OTA: 0.44 ns at ff_hot and   ota1_step, the offset samples (3.37);
+               minus a bias-tracking hold-off, which do     12 offset samples spread wider (6.56 against   version F not kept
+               not track, and it is shortest at ff and      5.03 mV sigma). A wait ramp was added (G).
+               -40 C.
 W3   serious   The hold-off is not shown to cover the kick  The kick and its settling read on the whole    ota1_step wrong_decision_mv (3.37)
                after coarse and finest pulses at every      OTA at tt and ff_hot; version G brought the
                corner.                                      ff_hot figure to 0.110 mV. Not kept.
@@ -286,7 +287,8 @@ X1   blocking  The specification makes the OTA control a    Accepted. F and G ar
                four blocks, so an analog timer in the       so no hold-off of kit cells was built.
                control path departs from it.
 X2   serious   The hold-off starts at the decision, not at  Not kept (X1).                                 ota1_step wrong_decision_mv
-               the pulse end, and extracted wiring moves it.
+               the pulse end, and extracted wiring moves
+               it.
 X3   serious   The wait ramp was not run at ss and 125 C,   Not kept (X1).                                 ``make crossings``
                ff and 1.62 V, or against the passives.
 X4   medium    Preamp development at ss_cold shrinks from   G at ss_cold ended a step with an undecided    ota1_step at ss_cold (3.37)
@@ -298,7 +300,7 @@ X7   medium    HOLD and WAIT could glitch on a slow ramp    Not kept (X1).
                without hysteresis.
 X8   medium    The first comparison after reset waits for   Not kept (X1).
                both ramps.
-X9   medium    A set input high through reset fires a      As W8: the latch outputs are low while RST     ``wakeup`` rows
+X9   medium    A set input high through reset fires a       As W8: the latch outputs are low while RST     ``wakeup`` rows
                pulse at the release of RST.                 is high.
 X10  medium    The slower set edge moves the step sizes.    As W7; the smallest finest step fell by 3 to   finest_step rows of both configurations
                                                             12% from the N one-shot's shorter wiring.

@@ -20,6 +20,7 @@ SOURCES = {
     "ctrl_logic": "control netlists in Icarus",
 }
 DEFAULT_SOURCE = "schematic core, extracted comparator"
+ROW_SOURCES = {"model_tracking": "model against the schematic core"}
 DRAWN_SOURCES = {"pulse_driver4": "extracted pulse_driver4"}
 
 
@@ -64,7 +65,12 @@ def read_values(values_path):
                 raise TableError(f"{values_path}: row {line['row']}: value {line['value']!r}") from error
             if not math.isfinite(value):
                 raise TableError(f"{values_path}: row {line['row']}: value {line['value']!r}")
-            values.setdefault(line["row"], {})[line["where"]] = value
+            # "tt", "tt sink_start_high=1" or "tt, 3sigma of 30 samples"
+            where = line["where"].replace(",", " ").split()
+            if not where:
+                raise TableError(f"{values_path}: row {line['row']}: no corner")
+            corner = where[0]
+            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
     if not values:
         raise TableError(f"{values_path}: no values")
     return values
@@ -82,6 +88,13 @@ def limit_text(spec):
     raise TableError(f"row {spec['name']}: no limit")
 
 
+def met_text(spec, values):
+    """yes when every value lies within the row's limits (a 3 sigma row prints both bounds)."""
+    low, high = spec.get("min"), spec.get("max")
+    inside = all((low is None or value >= low) and (high is None or value <= high) for value in values)
+    return "yes" if inside else "no"
+
+
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -90,17 +103,19 @@ def table_lines(specs, values, source_default, run_name):
     """One RST list-table of rows with minimum, typical and maximum."""
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Unit", "     - Min",
-             "     - Typ (tt)", "     - Max", "     - Source", "     - Run"]
+             "     - Typ (tt)", "     - Max", "     - Met", "     - Source", "     - Run"]
     header = len(lines)
     for spec in specs:
         measured = values.get(spec["name"])
         if measured is None:
             continue
-        by_corner = [measured[c] for c in CORNERS if c in measured]
-        other = [v for w, v in measured.items() if w not in CORNERS]
-        every = by_corner or other
+        every = [value for corner in CORNERS for value in measured.get(corner, [])]
+        if not every:
+            raise TableError(f"row {spec['name']}: no value at {', '.join(CORNERS)}")
+        typical = measured.get("tt", [])
+        typical = typical[0] if len(typical) == 1 else None
         bench = spec["figure"].split(".")[0]
-        source = SOURCES.get(bench, source_default)
+        source = ROW_SOURCES.get(spec["name"], SOURCES.get(bench, source_default))
         if spec.get("samples"):
             source = f"schematic, {spec['samples']} mismatch samples"
         stretch = " (stretch)" if spec.get("stretch") else ""
@@ -108,8 +123,9 @@ def table_lines(specs, values, source_default, run_name):
                   f"     - {limit_text(spec)}",
                   f"     - {spec.get('unit', '')}",
                   f"     - {number(min(every))}",
-                  f"     - {number(measured.get('tt'))}",
+                  f"     - {number(typical)}",
                   f"     - {number(max(every))}",
+                  f"     - {met_text(spec, every)}",
                   f"     - {source}",
                   f"     - {run_name}"]
     if len(lines) == header:
@@ -120,7 +136,7 @@ def table_lines(specs, values, source_default, run_name):
 # model parameters printed by the sndr bench, with their labels
 MODEL_FIGURES = (
     ("ota1_comparison_ns", "first OTA comparison period", "ns"),
-    ("ota1_first_decision_ns", "first OTA first decision after PH2D", "ns"),
+    ("ota1_first_decision_ns", "first OTA first decision after PHI rises", "ns"),
     ("ota1_window_ns", "first OTA phase window", "ns"),
     ("ota1_finest_step_max_mv", "first OTA largest finest step", "mV"),
     ("ota1_coarse_step_max_mv", "first OTA largest coarse step", "mV"),

@@ -112,120 +112,117 @@ modulator runs) drive EN_BIAS and RST_INT of `dolstep_core` directly.
 
 ## 3. Results
 
-The figures below come from clean-clone `.ci/run`s (`signoff run
-signoff/dolstep.toml`), on the schematic with junction areas and estimated
-wire loads, with the first OTA's comparator drawn and simulated from its
-capacitance-only extraction in every bench. pulse_driver4 is drawn and
-signed off alone in signoff/pulse_driver4.toml, but the whole-core benches
-still simulate its schematic, because its drawn one-shot pulse is about
-twice as wide as on the schematic, so its coarse levels deliver about twice
-their schematic charge (design notes 3.15). No figure comes from a fully
-extracted core, and none from a model. Each deck carries its own reltol
+The figures below come from the clean-clone `.ci/run` started at 17:49:14
+on the day of this landing (a fresh clone in a mktemp folder, an empty
+HOME, the machine otherwise idle), through `signoff run` of each
+configuration in signoff/. The whole-core benches run the schematic with
+junction areas and estimated wire loads, with the first OTA's comparator
+drawn and simulated from its capacitance-only extraction. pulse_driver4 is
+drawn and signed off alone in signoff/pulse_driver4.toml, but the
+whole-core benches still simulate its schematic, because its drawn one-shot
+pulse is about twice as wide as on the schematic (design notes 3.15). The
+sndr rows come from the real-number model, with parameters fitted at each
+corner from block decks of the same netlists (design notes 4.1 and 4.2),
+and model_tracking compares the model with the transistors. No figure
+comes from a fully extracted core. Each deck carries its own reltol
 (design notes 2.1), and the modulator decks also set device bypass (design
-notes 3.19).
+notes 3.19). The datasheet's tables (doc/datasheet_tables.rst) are
+generated from the same run.
 
-The results are given in the following table, from the clean-clone run
-started at 13:36:12 on the day of this landing (a fresh clone in a mktemp
-folder, an empty HOME, the machine otherwise idle), with the comparator
-drawn with VDD shields beside its input lanes and an LVT equalizer, and
-the pulse drivers' one-shots cleared by reset.
+The results are given in the following table.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| ota1_done_time | ≤ 110 | ns | 47.1 | 87.9 | 44.5 | met |
-| ota1_residual | ≤ 0.6 | mV | 0.219 | 0.356 | 0.508 | met |
-| dc_reconstruction | ≤ 6 | mV | 0.22 | 0.22 | 0.004 | met |
-| main_dc_every_corner | ≤ 6 | mV | 0.23 | 0.20 | 0.14 | met |
-| main_sine_typical | ≤ 6 | mV | 0.37 | | | met |
-| input_offset (3σ of 30 samples) | ±24 | mV | -22.5 | | | met |
-| power | ≤ 0.8 | mW | 0.244 | | | met |
-| power_down_current | ≤ 10 | µA | 0.087 | 0.066 | 8.14 | met |
-| cm_stability | ≤ 50 | mV | 5.6 | 18.7 | 15.8 | met |
-| ota1_wrong_decision | ≤ 0.1 | mV | 0.21 | 2.48 | 0.44 | missed, listed |
-| ota1_done_drop | ±0.05 | mV | +0.036 | +0.032 | +0.184 | missed at ff_hot, listed |
-| second_integrator_dc | ≤ 30 | mV | 6.2 | 5.8 | 4.8 | met |
-| second_integrator_neg | ≤ 30 | mV | 7.4 | 5.6 | 7.2 | met |
-| loop_decisions_dc | 0 | | 0 | 0 | 0 | met |
-| loop_decisions_neg | 0 | | 0 | 0 | 0 | met |
-| finest_step_direction | ≥ 0.1 | mV | 0.224 | 0.294 | 0.171 | met |
-| finest_step_size | ≤ 0.35 | mV | 0.239 | 0.318 | 0.183 | met |
-| finest_step_dumped | ≤ 10 | % | 6.4 | 7.6 | 6.4 | met |
-| wake_cm_first | 0.8 to 1.0 | V | 0.879 | 0.866 | 0.914 | met |
-| wake_cm_second | 0.8 to 1.0 | V | 0.860 | 0.876 | 0.849 | met |
-| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.590 | 0.580 | 0.626 | met |
-| wake_cm_first_preset_high | 0.8 to 1.0 | V | 0.889 | 0.871 | 0.919 | met |
-| wake_cm_second_preset_high | 0.8 to 1.0 | V | 0.855 | 0.880 | 0.845 | met |
-| wake_cm_virtual_ground_preset_high | 0.55 to 0.65 | V | 0.598 | 0.582 | 0.629 | met |
-| comparator_offset (comparator.toml, extracted) | ±0.15 | mV | -0.089 | -0.065 | -0.128 | met |
-| finest_step_extracted (pulse_driver4.toml) | ≥ 0.1 | mV | 0.161 | 0.215 | 0.145 | met |
-| finest_step_vbn_shift (pulse_driver4.toml) | ≥ 0.1 | mV | 0.114 | 0.147 | 0.111 | met |
-| finest_step_vbn_shift_size (pulse_driver4.toml) | ≤ 0.35 | mV | 0.259 | 0.371 | 0.214 | missed at ss_cold |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| ota1_done_time | ≤ 110 | ns | 47.1 | 87.9 | 44.5 | transistors | met |
+| ota1_residual | ≤ 0.6 | mV | 0.219 | 0.356 | 0.508 | transistors | met |
+| dc_reconstruction | ≤ 6 | mV | 0.22 | 0.22 | 0.004 | transistors | met |
+| main_dc_every_corner | ≤ 6 | mV | 0.23 | 0.20 | 0.14 | transistors | met |
+| main_sine_typical | ≤ 6 | mV | 0.37 | | | transistors | met |
+| input_offset (3σ of 30 samples) | ±24 | mV | -22.5 | | | transistors | met |
+| power | ≤ 0.8 | mW | 0.244 | | | transistors | met |
+| wake_up | ≤ 2000 | ns | 1190.8 | 1191.4 | 1190.6 | transistors, routed sequencer | met |
+| wake_up_stretch | ≤ 1000 | ns | 1190.8 | 1191.4 | 1190.6 | transistors | missed (stretch) |
+| power_down_current | ≤ 10 | µA | 0.415 | 0.341 | 8.57 | transistors, routed sequencer | met |
+| cm_stability | ≤ 50 | mV | 5.6 | 18.7 | 15.8 | transistors | met |
+| model_tracking | ≤ 3 | mV | 0.45 | 0.63 | 1.15 | model against transistors | met |
+| peak_sndr | ≥ 60 | dB | 69.9 | 69.8 | 68.8 | model | met |
+| peak_sndr_stretch | ≥ 66 | dB | 69.9 | 69.8 | 68.8 | model | met (stretch) |
+| ota_control_bench, ota_control_reset | 0 | | 0, 0 | | | Icarus | met |
+| sequencer_bench, sequencer_reset | 0 | | 0, 0 | | | Icarus, RTL around the model | met |
+| sequencer_routing | 0 | | 0 | | | stock flow | met |
+| sequencer_setup_slack, sequencer_hold_slack | ≥ 0 | ns | 122.2, 0.18 | | | stock flow, worst of slow and fast | met |
+| ota1_wrong_decision | ≤ 0.1 | mV | 0.21 | 2.48 | 0.44 | transistors | missed, listed |
+| ota1_done_drop | ±0.05 | mV | +0.036 | +0.032 | +0.184 | transistors | missed at ff_hot, listed |
+| second_integrator_dc | ≤ 30 | mV | 6.2 | 5.8 | 4.8 | transistors | met |
+| second_integrator_neg | ≤ 30 | mV | 7.4 | 5.6 | 7.2 | transistors | met |
+| loop_decisions_dc, loop_decisions_neg | 0 | | 0 | 0 | 0 | transistors | met |
+| finest_step_direction | ≥ 0.1 | mV | 0.224 | 0.294 | 0.171 | transistors | met |
+| finest_step_size | ≤ 0.35 | mV | 0.239 | 0.318 | 0.183 | transistors | met |
+| finest_step_dumped | ≤ 10 | % | 6.4 | 7.6 | 6.4 | transistors | met |
+| wake_cm_first | 0.8 to 1.0 | V | 0.866 | 0.871 | 0.873 | transistors | met |
+| wake_cm_second | 0.8 to 1.0 | V | 0.905 | 0.894 | 0.953 | transistors | met |
+| wake_cm_virtual_ground | 0.55 to 0.65 | V | 0.571 | 0.574 | 0.578 | transistors | met |
+| wake_cm_first_preset_high | 0.8 to 1.0 | V | 0.866 | 0.870 | 0.878 | transistors | met |
+| wake_cm_second_preset_high | 0.8 to 1.0 | V | 0.905 | 0.894 | 0.953 | transistors | met |
+| wake_cm_virtual_ground_preset_high | 0.55 to 0.65 | V | 0.571 | 0.574 | 0.582 | transistors | met |
+| comparator_offset (comparator.toml) | ±0.15 | mV | -0.089 | -0.065 | -0.128 | extracted comparator | met |
+| finest_step_extracted (pulse_driver4.toml) | ≥ 0.1 | mV | 0.161 | 0.215 | 0.145 | extracted driver | met |
+| finest_step_vbn_shift (pulse_driver4.toml) | ≥ 0.1 | mV | 0.114 | 0.147 | 0.111 | extracted driver | met |
+| finest_step_vbn_shift_size (pulse_driver4.toml) | ≤ 0.35 | mV | 0.259 | 0.371 | 0.214 | extracted driver | missed at ss_cold, listed |
 
 Every integration of modulator_dc and modulator_neg reaches DONE1 at every
-corner, the latest at 104.3 ns at ss_cold. The input offset spread grew
-with the LVT equalizer (sigma 7.1 mV against 5.0 mV), so input_offset has
-1.5 mV of margin left (design notes 3.42). The
-finest_step_vbn_shift rows move VBN_CM 45 mV either side of VREF_CM on the
-extracted driver (review case T3, design notes 3.20), and the ss_cold miss
-is listed in signoff/pending. cm_step runs without device bypass, and its
-ss_cold figure was not converged against 1e-4 before the equalizer change
-and was not rerun after it (design notes 3.41, signoff/pending,
-cm_step_convergence). The planted circuit fault (bias
-replica diode ten times too wide) is caught by finest_step_direction.
+corner, the latest at 104.3 ns at ss_cold. The wakeup bench runs the macro
+`dolstep` through its sequencer, converted to SPICE from the stock flow's
+routed netlist, and reads the common modes at the rise of VALID. The
+wake-up takes 4 to 5 cycles by design, so the 1 µs stretch row cannot be
+met. The model's own quantizer agrees with every bit that modulator_dc
+replays into it. model_tracking is met, but the transistor run it compares
+with moves by 0.5 to 0.8 mV rms of sampled Vo1 between tolerances, above
+the 0.3 mV asked, at every tolerance tried (design notes 4.3, listed as
+model_tracking_convergence). cm_step at its 3e-4 is converged against 3e-5
+at every corner (design notes 3.43).
 
-The drawn comparator has VDD shields beside its input lanes, so its enable
-lines put equal charge on both inputs (+0.0036 fC against -0.22 fC before,
-design notes 3.29), and its preamp equalizer is made of LVT devices with a
-stronger gate drive, so the preamp is equalized between comparisons at
-every corner (design notes 3.40 and 3.42). The one-shot latches of both
-pulse drivers are cleared by the integrator reset (design notes 3.36).
-ota1_done_drop reads the move of Vg1 from the last decision to DONE1, and
-ota1_wrong_decision the decisions of the wrong sign, which remain after the
-kick at the end of each driver pulse and, at ss_cold, after a large step.
-A preamp hold-off with a latch wait brought the ff_hot figure to 0.110 mV
-on the previous equalizer, but an analog timer in the OTA control departs
-from the specification, so it is not kept (design notes 3.37, design review
-section 6). The sweep of kick sizes of review case T1 (`make kick-sweep`,
-outside CI, design notes 3.27) was made with the first comparator drawing
-and is not rerun.
+The planted faults are all caught: the bias replica diode ten times too
+wide by finest_step_direction, the comparator's missing gate via by LVS in
+comparator.toml, the sequencer's VALID one cycle early by sequencer_bench,
+and the preamp tail bias diode sixteen times too wide by peak_sndr, which
+the model reads at 56.9 dB at ss_cold (design notes 4.4).
 
-The preset_high rows start the CMFB sink bias at VDD instead of at ground
-(design notes 3.24). At the crossing corners, outside CI, ota1_step with
-the standard-threshold equalizer met its residual row at all three and
-missed DONE1 at the slow one (design notes 3.39), and is not rerun with the
-LVT equalizer. cm_step met its row at all three with the first comparator
-drawing (design notes 3.22).
+At the crossing corners, outside CI, ota1_step with the present comparator
+met ota1_done_time at all three and missed ota1_residual by 8 µV at ff_hot
+with high passives (design notes 3.43). `make sndr-sweep` gives a peak SNDR
+of 69 to 70 dB at -3 to -2 dBFS at every corner on the model (design notes
+4.2). The sweep of kick sizes of review case T1 (`make kick-sweep`, design
+notes 3.27) was made with the first comparator drawing and is not rerun.
 
 The analysis time of each run is given in seconds in the following table,
-from the run started at 13:36:12, made with `python3 tools/run_times.py
-build/signoff/dolstep` in its clone. Sharing is the mean number of
-simulations in progress over the run's life, itself included.
+made with `python3 tools/run_times.py build/signoff/dolstep` in the clone
+of that run. Sharing is the mean number of simulations in progress over
+the run's life, itself included. The command benches' block decks and model
+runs are not in it, and their times are given below it.
 
 | Bench | reltol | tt | ss_cold | ff_hot | Sharing |
 |---|---|---|---|---|---|
-| ota1_step | 1e-5 | 918 | 981 | 882 | 8.0 |
-| offset (each of 30) | 3e-4 | 41 to 69 | | | 8.0 |
-| modulator_dc | 3e-4, bypass | 573 | 678 | 565 | 8.0 |
-| modulator_neg | 3e-4, bypass | 616 | 650 | 515 | 8.0 |
-| modulator_sine, 18 integrations | 3e-4, bypass | 639 | | | 8.0 |
-| wakeup, sink bias at ground | 1e-3 | 150 | 160 | 152 | 8.0 |
-| wakeup, sink bias at VDD | 1e-3 | 166 | 200 | 192 | 5.5 to 7.0 |
-| cm_step | 3e-4 | 527 | 574 | 494 | 4.7 to 5.4 |
-| finest_step | 1e-5 | 13 | 12 | 13 | 8.0 |
+| ota1_step | 1e-5 | 936 | 1075 | 811 | 7.7 to 7.8 |
+| offset (each of 30) | 3e-4 | 42 to 86 | | | 8.0 |
+| modulator_dc, whole core | 3e-4, bypass | 515 | 616 | 542 | 8.0 |
+| modulator_neg | 3e-4, bypass | 567 | 637 | 612 | 7.6 to 8.0 |
+| modulator_sine, 18 integrations | 3e-4, bypass | 672 | | | 7.9 |
+| wakeup, sink bias at ground | 1e-3 | 207 | 211 | 231 | 6.8 to 7.4 |
+| wakeup, sink bias at VDD | 1e-3 | 179 | 185 | 178 | 5.9 to 6.0 |
+| cm_step | 3e-4 | 456 | 489 | 422 | 5.6 to 6.1 |
+| finest_step | 1e-5 | 13 | 13 | 12 | 5.0 |
 
-The total over the 55 runs of signoff/dolstep.toml (the fault's reruns of
-finest_step included) is 11,315 s, and the longest single run is ota1_step
-at ss_cold (981 s). `.ci/run` took 29.6 minutes from start to end (13:36:12
-to 14:05:49), of which the whole core's runs took 28.1 minutes and the two
-drawn cells about a minute before them. At most eight simulations ran at
-once. The shorter comparisons of the LVT equalizer cut every transistor
-run, ota1_step at ss_cold from 2097 to 981 s. The CI machine ran about a
-tenth slower than this one, so the run should take about 33 minutes there,
-which leaves about 87 minutes of the 120-minute landing limit for the next
-stage. The 85-minute budget is met. ota1_step stays at 1e-5 (design notes
-3.42) and is the longest run. The specification aims CI at 30 minutes,
-which this machine meets and the CI machine likely does not, so the run
-time stays listed (signoff/pending, ci_time).
+The block decks took 78, 68 and 85 s of wall time at tt, ss_cold and
+ff_hot in each of modulator_dc and sndr, the model's 2^15-sample run about
+9 s, and the stock flow of seq_flow 55 s. The total over the 55 deck runs
+of signoff/dolstep.toml (the reruns of finest_step for its fault included)
+is 11,406 s, and the longest single run is ota1_step at ss_cold (1075 s).
+`.ci/run` took 31.7 minutes from start to end (17:49:14 to 18:20:57), with
+at most eight simulations at once. The CI machine ran about a tenth slower
+than this one, so the run should take about 35 minutes there, which leaves
+about 85 minutes of the 120-minute landing limit. The specification aims
+CI at 30 minutes, so the run time stays listed (signoff/pending, ci_time).
 
 ## 4. Set-up and use
 
