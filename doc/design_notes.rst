@@ -2555,7 +2555,9 @@ each corner and then the model from -80 to 0 dBFS with 2^14 samples
 Every corner falls to 32 to 35 dB at 0 dBFS, which was not traced further
 (a single-bit loop is expected to overload there), and SNDR rises by about
 10 dB per 10 dB of input from -60 dBFS
-up. At -80 dBFS the tone is below the noise (-5 to -4 dB).
+up. At -80 dBFS the tone is below the noise (-5 to -4 dB). The sweep was
+repeated after the loop decks were lengthened to 90 ns (4.4) and gave the
+same figures.
 
 4.3 Tracking and the transistor run
 -----------------------------------
