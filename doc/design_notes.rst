@@ -2571,6 +2571,12 @@ block results, it reads 0.45, 0.63 and 1.15 mV at tt, ss_cold and ff_hot,
 against the 3 mV row, and the model's own quantizer agrees with every
 replayed bit.
 
+The first run of the command bench at tt (``signoff sim``, 16:40) left
+power unmeasured, because the bench printed only the figures of the record,
+and power_mw is echoed by the deck into its run log. The bench now takes the
+deck's own figure lines from the log and fails when power_mw is missing; its
+next runs read 0.244321 mW at tt, as the deck did alone.
+
 The transistor run was checked for convergence at 3e-4 with bypass, 1e-4
 without, and 3e-5 (``signoff sim`` of scratch copies). Every tolerance
 gives the same bits. The sampled Vo1 is given as the rms difference
