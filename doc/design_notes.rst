@@ -2500,6 +2500,47 @@ missed it with the standard-threshold equalizer, 3.39). ota1_residual is
 missed by 8 uV at ff_hot with high passives. Its cause was not traced, and
 the miss is listed (corner_crossings).
 
+3.44 Drawn pulse_driver4 in the whole core (open)
+-------------------------------------------------
+
+The present drawing of pulse_driver4, extracted with capacitance only as in
+signoff/pulse_driver4.toml, was put into the whole core in place of the
+driver's schematic, with the extracted comparator and every other block on
+its schematic. The two full-scale steps of ota1_step and the 16-cycle
+reconstruction of modulator_dc were run from reset at tt, ss_cold and
+ff_hot, once with the drawn driver and once with its schematic. These runs
+were made outside the project's benches and their decks are not kept, so
+their figures are not given here.
+
+With the drawn driver, ota1_done_time is missed at every corner, and
+ota1_residual at tt and ss_cold, where a full-scale step ends its phase
+without DONE1. At ff_hot the residuals of both full-scale steps stayed
+within the row, but only at reltol 1e-4, where the residual is not converged
+(3.31), and the bench's three small steps were not run. The 16-cycle
+reconstruction misses dc_reconstruction at tt and ss_cold, where many
+integrations end without DONE1. With the schematic driver every step and
+every integration of the same runs reached DONE1.
+
+There are two causes. The first is the step ratio of the drawn levels. Their
+one-shot pulse is about twice as wide as on the schematic, so levels 0 and 1
+deliver about twice their schematic charge while levels 2 and 3 do not. The
+ratio of level 1 to level 2 grows from about 9 to 14 to 20, and that of
+level 2 to level 3 from about 9 to as much as 20 (3.15). After each zero
+crossing the next level walks back with many more decisions, and at tt and
+ss_cold the staircase no longer fits in Phi2. The second cause turns a late
+DONE1 into a large error. When Phi2 ends before DONE1, PHI falls and presets
+the amplitude registers of ota_control4 to level 0 while the one-shot of the
+last decision can still be high, with the Vg-side switch already open. A
+level-0 cell then puts a coarse pulse on the first integrator, and Vo1
+jumps. Every whole-core bench keeps the driver's schematic, so none of them
+met this.
+
+Neither cause is fixed. The drawn driver needs level steps within about 15%
+of its schematic before it returns to the benches (3.21), and a phase that
+ends without DONE1 must not leave a coarse pulse on the first integrator.
+dc_reconstruction, main_dc_every_corner and peak_sndr with the drawn driver
+wait with it (layout_pulse_driver4).
+
 4. Model, sequencer and top level
 =================================
 

@@ -96,10 +96,10 @@ xschem/dolstep.sym) are given in the following table.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | input | 4 MHz clock, Phi1 is CLK high; runs in power-down too |
-| PD | input | power-down, active high, asynchronous |
+| PD | input | power-down, active high, asynchronous. PD must be held high while VDD ramps up, because the sequencer has no power-on reset. |
 | VINP, VINN | input | differential input, common mode VCM |
 | VREFP, VREFN, VCM | input | 1.2 V, 0.6 V and 0.9 V references from the bench |
-| IBIAS | input | 10 µA bias current from the bench |
+| IBIAS | input | 10 µA bias current from the bench. IBIAS is not gated by PD. It keeps sinking the bias current in power-down unless the host turns it off, and power_down_current counts the VDD pin alone. |
 | BIT | output | modulator output, changes after the fall of CLK |
 | VALID | output | high once the integrators have left reset |
 
@@ -120,21 +120,21 @@ junction areas and estimated wire loads, with the first OTA's comparator
 drawn and simulated from its capacitance-only extraction. pulse_driver4 is
 drawn and signed off alone in signoff/pulse_driver4.toml, but the
 whole-core benches still simulate its schematic, because its drawn one-shot
-pulse is about twice as wide as on the schematic (design notes 3.15). The
-sndr rows come from the real-number model, with parameters fitted at each
-corner from block decks of the same netlists (design notes 4.1 and 4.2),
-and model_tracking compares the model with the transistors. No figure
-comes from a fully extracted core. Each deck carries its own reltol
-(design notes 2.1), and the modulator decks also set device bypass (design
-notes 3.19). The datasheet's tables (doc/datasheet_tables.rst) are
+pulse is about twice as wide as on the schematic (design notes 3.15 and
+3.44). The sndr rows come from the real-number model, with parameters
+fitted at each corner from block decks of the same netlists (design notes
+4.1 and 4.2), and model_tracking compares the model with the transistors.
+No figure comes from a fully extracted core. Each deck carries its own
+reltol (design notes 2.1), and the modulator decks also set device bypass
+(design notes 3.19). The datasheet's tables (doc/datasheet_tables.rst) are
 generated from the same run.
 
 The results are given in the following table.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| ota1_done_time | ≤ 110 | ns | 47.1 | 87.9 | 44.5 | transistors | met |
-| ota1_residual | ≤ 0.6 | mV | 0.219 | 0.356 | 0.508 | transistors | met |
+| ota1_done_time | ≤ 110 | ns | 47.1 | 87.9 | 44.5 | transistors | met with the schematic pulse_driver4, not met on the extracted core (pending) |
+| ota1_residual | ≤ 0.6 | mV | 0.219 | 0.356 | 0.508 | transistors | met with the schematic pulse_driver4, not met on the extracted core (pending) |
 | dc_reconstruction | ≤ 6 | mV | 0.22 | 0.22 | 0.004 | transistors | met |
 | main_dc_every_corner | ≤ 6 | mV | 0.23 | 0.20 | 0.14 | transistors | met |
 | main_sine_typical | ≤ 6 | mV | 0.37 | | | transistors | met |
@@ -170,17 +170,17 @@ The results are given in the following table.
 | finest_step_vbn_shift (pulse_driver4.toml) | ≥ 0.1 | mV | 0.114 | 0.147 | 0.111 | extracted driver | met |
 | finest_step_vbn_shift_size (pulse_driver4.toml) | ≤ 0.35 | mV | 0.259 | 0.371 | 0.214 | extracted driver | missed at ss_cold, listed |
 
-Every integration of modulator_dc and modulator_neg reaches DONE1 at every
-corner, the latest at 104.3 ns at ss_cold. The wakeup bench runs the macro
-`dolstep` through its sequencer, converted to SPICE from the stock flow's
-routed netlist, and reads the common modes at the rise of VALID. The
-wake-up takes 4 to 5 cycles by design, so the 1 µs stretch row cannot be
-met. The model's own quantizer agrees with every bit that modulator_dc
-replays into it. model_tracking is met, but the transistor run it compares
-with moves by 0.5 to 0.8 mV rms of sampled Vo1 between tolerances, above
-the 0.3 mV asked, at every tolerance tried (design notes 4.3, listed as
-model_tracking_convergence). cm_step at its 3e-4 is converged against 3e-5
-at every corner (design notes 3.43).
+With the schematic pulse_driver4, every integration of modulator_dc and
+modulator_neg reaches DONE1 at every corner, the latest at 104.3 ns at
+ss_cold. The wakeup bench runs the macro `dolstep` through its sequencer,
+converted to SPICE from the stock flow's routed netlist, and reads the
+common modes at the rise of VALID. The wake-up takes 4 to 5 cycles by
+design, so the 1 µs stretch row cannot be met. The model's own quantizer
+agrees with every bit that modulator_dc replays into it. model_tracking is
+met, but the transistor run it compares with moves by 0.5 to 0.8 mV rms of
+sampled Vo1 between tolerances, above the 0.3 mV asked, at every tolerance
+tried (design notes 4.3, listed as model_tracking_convergence). cm_step at
+its 3e-4 is converged against 3e-5 at every corner (design notes 3.43).
 
 The planted faults are all caught: the bias replica diode ten times too
 wide by finest_step_direction, the comparator's missing gate via by LVS in
