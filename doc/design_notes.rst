@@ -2507,19 +2507,20 @@ The present drawing of pulse_driver4, extracted with capacitance only as in
 signoff/pulse_driver4.toml, was put into the whole core in place of the
 driver's schematic, with the extracted comparator and every other block on
 its schematic. The two full-scale steps of ota1_step and the 16-cycle
-reconstruction of modulator_dc were run from reset at tt, ss_cold and
-ff_hot, once with the drawn driver and once with its schematic. These runs
-were made outside the project's benches and their decks are not kept, so
-their figures are not given here.
+reconstruction of modulator_dc were run from reset at tt, ss_cold and ff_hot
+with the drawn driver. The same runs were repeated with the driver's
+schematic for the steps at tt and for the reconstruction at tt and ss_cold.
+These runs were made outside the project's benches and their decks are not
+kept, so their figures are not given here.
 
 With the drawn driver, ota1_done_time is missed at every corner, and
 ota1_residual at tt and ss_cold, where a full-scale step ends its phase
 without DONE1. At ff_hot the residuals of both full-scale steps stayed
 within the row, but only at reltol 1e-4, where the residual is not converged
-(3.31), and the bench's three small steps were not run. The 16-cycle
+(3.31, 3.38), and the bench's three small steps were not run. The 16-cycle
 reconstruction misses dc_reconstruction at tt and ss_cold, where many
 integrations end without DONE1. With the schematic driver every step and
-every integration of the same runs reached DONE1.
+every integration of the repeated runs reached DONE1.
 
 There are two causes. The first is the step ratio of the drawn levels. Their
 one-shot pulse is about twice as wide as on the schematic, so levels 0 and 1

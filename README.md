@@ -113,21 +113,21 @@ modulator runs) drive EN_BIAS and RST_INT of `dolstep_core` directly.
 ## 3. Results
 
 The figures below come from the clean-clone `.ci/run` started at 17:49:14
-on the day of this landing (a fresh clone in a mktemp folder, an empty
-HOME, the machine otherwise idle), through `signoff run` of each
-configuration in signoff/. The whole-core benches run the schematic with
-junction areas and estimated wire loads, with the first OTA's comparator
-drawn and simulated from its capacitance-only extraction. pulse_driver4 is
-drawn and signed off alone in signoff/pulse_driver4.toml, but the
-whole-core benches still simulate its schematic, because its drawn one-shot
-pulse is about twice as wide as on the schematic (design notes 3.15 and
-3.44). The sndr rows come from the real-number model, with parameters
-fitted at each corner from block decks of the same netlists (design notes
-4.1 and 4.2), and model_tracking compares the model with the transistors.
-No figure comes from a fully extracted core. Each deck carries its own
-reltol (design notes 2.1), and the modulator decks also set device bypass
-(design notes 3.19). The datasheet's tables (doc/datasheet_tables.rst) are
-generated from the same run.
+on 2026-12-25 (a fresh clone in a mktemp folder, an empty HOME, the machine
+otherwise idle), through `signoff run` of each configuration in signoff/.
+The whole-core benches run the schematic with junction areas and estimated
+wire loads, with the first OTA's comparator drawn and simulated from its
+capacitance-only extraction. pulse_driver4 is drawn and signed off alone in
+signoff/pulse_driver4.toml, but the whole-core benches still simulate its
+schematic, because its drawn one-shot pulse is about twice as wide as on
+the schematic (design notes 3.15 and 3.44). The sndr rows come from the
+real-number model, with parameters fitted at each corner from block decks
+of the same netlists (design notes 4.1 and 4.2), and model_tracking
+compares the model with the transistors. No figure comes from a fully
+extracted core. Each deck carries its own reltol (design notes 2.1), and
+the modulator decks also set device bypass (design notes 3.19). The
+datasheet's tables (doc/datasheet_tables.rst) are generated from the same
+run.
 
 The results are given in the following table.
 
@@ -223,6 +223,18 @@ at most eight simulations at once. The CI machine ran about a tenth slower
 than this one, so the run should take about 35 minutes there, which leaves
 about 85 minutes of the 120-minute landing limit. The specification aims
 CI at 30 minutes, so the run time stays listed (signoff/pending, ci_time).
+
+The clean-clone `.ci/run` of the commit that adds the drawn driver's
+results in the core, PD at power-up and IBIAS in power-down to these
+documents ran on 2026-12-26 from 06:30:55 to 07:51:30 (80.6 minutes, at
+most eight simulations at once) on a 2.0 GHz Xeon. It
+ended in SIGNOFF PASS for comparator and SIGNOFF OPEN for pulse_driver4 and
+dolstep, with every fault caught. tools/datasheet_tables.py makes the same
+datasheet tables from its spec/values.csv and sndr logs as from the run
+above. Its deck runs took 29,363 s of analysis, 2.6 times the 11,406 s
+above and 2.2 to 3.4 times run by run, and the longest was ota1_step at
+ss_cold (2412 s). That leaves 39 minutes of the 120-minute landing limit on
+such a machine.
 
 ## 4. Set-up and use
 
